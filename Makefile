@@ -1,0 +1,46 @@
+CONFIG := signoff/rietrackhold.toml
+CORNER ?= tt
+BENCHES := tone step loop_hold loop_track offset noise power function startup
+REVIEW := noise track_step stress cnm fold crossings coupling
+SIM = build/signoff/rietrackhold.sim
+
+.PHONY: main test check pending signoff char runs run-headroom $(addprefix run-,$(REVIEW)) $(BENCHES) clean
+
+# tone at the typical corner, its SFDR and a plot of the held output and its spectrum
+main:
+	signoff sim $(CONFIG) tone --corner tt
+	SIGNOFF_DIR=$(SIM).tone/spec/tone/tt python3 benches/post/tone.py --plot doc/tone_tt.png
+
+test: check pending signoff
+
+check:
+	python3 -m pytest -q tests
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# every configuration in signoff/, whole; the included limits file is not one
+signoff:
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    signoff run $$config || exit 1; \
+	done
+
+# one bench at one corner: make step CORNER=ss_hot
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+char:
+	python3 char/gmid.py
+
+# runs of the design review, outside CI, recorded under runs/
+runs: run-headroom $(addprefix run-,$(REVIEW))
+
+run-headroom:
+	python3 runs/headroom.py --output runs/headroom.md
+
+$(addprefix run-,$(REVIEW)):
+	python3 runs/review.py $(@:run-%=%)
+
+clean:
+	rm -rf build

@@ -1,0 +1,83 @@
+loop_hold: loop gain in hold by Tian's method, out at 0.4, 0.9 and 1.4 V
+.include cells/opamp.spice
+.param level=0.9 state=1
+vsup vdd 0 {vdd}
+.include benches/fixture/leaves.spice
+vsig sig 0 {level}
+
+* phases start low; a phase of the other kind charges the boost capacitors, then the final state holds
+vhold ph_hold 0 pwl(0 0 10n 0 11n {vdd*(1-state)} 280n {vdd*(1-state)} 281n 0 290n 0 291n {vdd*state})
+vtrack ph_track 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
+vearly ph_early 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
+
+* loop probe at the op-amp output
+vprobe amp_out out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+* operating point aids, open from 1 kHz and noiseless
+* out sets x through a level source, and the flip switch's boosted gate keeps its transient level
+* inductors in these paths stall the transient, so they are noiseless resistors
+vlevel out level_x dc {level - 0.9}
+rlevel level_x x 1g noisy=0
+vaid_flip aid_flip 0 dc 0
+raid_flip aid_flip xsample.xflip.gate 10g noisy=0
+
+.control
+let pm_worst = 1000
+foreach target 0.4 0.9 1.4
+  alterparam level = $target
+  reset
+
+  tran 0.5n 600n 0 1n
+  meas tran gate_level find v(xsample.xflip.gate) at=590n
+  meas tran supply find v(vdd) at=590n
+  let hold_level = supply
+  alter @vhold[pwl] = [ 0 $&hold_level 1 $&hold_level ]
+  alter @vtrack[pwl] = [ 0 0 1 0 ]
+  alter @vearly[pwl] = [ 0 0 1 0 ]
+
+  * the boosted node leaks through its aid, so the aid is trimmed to the transient level
+  set flip_target = "$&gate_level"
+  set flip_aid = "$&gate_level"
+  alter vaid_flip dc = $flip_aid
+  op
+  repeat 8
+    let flip_next = $flip_aid + $flip_target - v(xsample.xflip.gate)
+    set flip_aid = "$&flip_next"
+    alter vaid_flip dc = $flip_aid
+    op
+  end
+  let out_error = abs(v(out) - $target) * 1e3
+  echo "out = $&v(out) V, gp = $&v(xamp.xout.gp) V, gn = $&v(xamp.xout.gn) V, flip gate = $&v(xsample.xflip.gate) V"
+  let iq = @m.xamp.xout.xmn.msky130_fd_pr__nfet_01v8[id] * 1e6
+  echo "output quiescent current = $&iq uA, level error = $&out_error mV"
+  if out_error > 10
+    echo "out misses its level of $target V"
+    let pm_worst = -1000
+  end
+
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 1k 2g
+  let tv = -v(amp_out)/v(out)
+  set voltage_plot = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 1k 2g
+  let ti = -i(vprobe)/(i(vprobe) + 1)
+  let loop = ({$voltage_plot}.tv * ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi * cph(loop)
+  meas ac gain_db find loop_db at=1k
+  meas ac crossover when loop_db=0
+  meas ac crossover_phase find loop_phase when loop_db=0
+  let pm = 180 + crossover_phase
+  let crossover_mhz = crossover / 1e6
+  echo "level $target V: loop gain $&gain_db dB, crossover $&crossover_mhz MHz, margin $&pm deg"
+  if pm < pm_worst
+    let pm_worst = pm
+  end
+end
+echo "pm_deg = $&pm_worst"
+.endc
+.end

@@ -1,0 +1,91 @@
+loop_track: loop gain in track by Tian's method, input at 0.4, 0.9 and 1.4 V
+.include cells/opamp.spice
+.param level=0.9 state=0
+vsup vdd 0 {vdd}
+.include benches/fixture/leaves.spice
+vsig sig 0 {level}
+
+* phases start low; a phase of the other kind charges the boost capacitors, then the final state holds
+vhold ph_hold 0 pwl(0 0 10n 0 11n {vdd*(1-state)} 280n {vdd*(1-state)} 281n 0 290n 0 291n {vdd*state})
+vtrack ph_track 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
+vearly ph_early 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
+
+* loop probe at the op-amp output
+vprobe amp_out out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+* operating point aids for the boosted gates, open from 1 kHz and noiseless
+vaid_input aid_input 0 dc 0
+raid_input aid_input xinput.gate 10g noisy=0
+vaid_reset aid_reset 0 dc 0
+raid_reset aid_reset xsample.reset_gate 10g noisy=0
+
+.control
+let pm_worst = 1000
+foreach target 0.4 0.9 1.4
+  alterparam level = $target
+  reset
+
+  tran 0.5n 500n 0 1n
+  meas tran input_gate find v(xinput.gate) at=490n
+  meas tran reset_gate find v(xsample.reset_gate) at=490n
+  meas tran supply find v(vdd) at=490n
+  let track_level = supply
+  alter @vhold[pwl] = [ 0 0 1 0 ]
+  alter @vtrack[pwl] = [ 0 $&track_level 1 $&track_level ]
+  alter @vearly[pwl] = [ 0 $&track_level 1 $&track_level ]
+
+  * the boosted nodes leak through their aids, so the aids are trimmed to the transient levels
+  set input_target = "$&input_gate"
+  set input_aid = "$&input_gate"
+  set reset_target = "$&reset_gate"
+  set reset_aid = "$&reset_gate"
+  alter vaid_input dc = $input_aid
+  alter vaid_reset dc = $reset_aid
+  op
+  repeat 8
+    let input_next = $input_aid + $input_target - v(xinput.gate)
+    set input_aid = "$&input_next"
+    let reset_next = $reset_aid + $reset_target - v(xsample.reset_gate)
+    set reset_aid = "$&reset_next"
+    alter vaid_input dc = $input_aid
+    alter vaid_reset dc = $reset_aid
+    op
+  end
+  let ron_input = 1 / @m.xinput.xmain.msky130_fd_pr__nfet_01v8[gds]
+  let ron_reset = 1 / @m.xsample.xreset.msky130_fd_pr__nfet_01v8[gds]
+  echo "level $target V: input switch $&ron_input ohm, reset switch $&ron_reset ohm, out $&v(out) V, gates $&v(xinput.gate) V and $&v(xsample.reset_gate) V"
+  if ron_input < 100
+    echo "input switch below 100 ohm"
+    let pm_worst = -1000
+  end
+  if ron_input > 150
+    echo "input switch above 150 ohm"
+    let pm_worst = -1000
+  end
+
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 1k 2g
+  let tv = -v(amp_out)/v(out)
+  set voltage_plot = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 1k 2g
+  let ti = -i(vprobe)/(i(vprobe) + 1)
+  let loop = ({$voltage_plot}.tv * ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi * cph(loop)
+  meas ac gain_db find loop_db at=1k
+  meas ac crossover when loop_db=0
+  meas ac crossover_phase find loop_phase when loop_db=0
+  let pm = 180 + crossover_phase
+  let crossover_mhz = crossover / 1e6
+  echo "level $target V: loop gain $&gain_db dB, crossover $&crossover_mhz MHz, margin $&pm deg"
+  if pm < pm_worst
+    let pm_worst = pm
+  end
+end
+echo "pm_deg = $&pm_worst"
+.endc
+.end

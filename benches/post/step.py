@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+# started as a script from the project root, which is then not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure.sampling import worst
+from measure.settling import step_errors_mv
+from measure.waveform import read_wrdata, run_file
+
+
+def main():
+    argparse.ArgumentParser(
+        description="settling error of the step bench, worst direction").parse_args()
+
+    try:
+        time, (out,) = read_wrdata(run_file("step.dat"), 1)
+        errors = step_errors_mv(time, out)
+    except ValueError as error:
+        sys.exit(f"step: {error}")
+
+    print(f"settle_error_mv = {worst(errors)[1]:.4f}")
+    for direction, error in errors.items():
+        print(f"settle_{direction}_error_mv = {error:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,15 @@
+tone: 468.75 kHz, 1 Vpp, 66 samples at 2 MS/s
+.include cells/opamp.spice
+.include cells/trackhold.spice
+vsup vdd 0 {vdd}
+.include benches/fixture/trackhold.spice
+.include benches/fixture/clocks.spice
+
+* 15 cycles in 64 samples
+vsig sig 0 sin(0.9 0.5 468.75k)
+
+.control
+tran 0.5n 33.3u 0 1n
+wrdata tone.dat v(out)
+.endc
+.end

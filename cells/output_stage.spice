@@ -1,0 +1,45 @@
+.subckt output_stage fold_a fold_b out pcas ncas nbias ab_n vdd vss
+
+* folded cascodes, 40 uA each at rest
+xmc1 ba pcas fold_a vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmc2 gp pcas fold_b vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* summing mirror, low-voltage cascode
+* 3 kohm degeneration halves the mirror's noise current
+xmmc1 ba ncas ma vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmm1 ma ba sa vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrm1 sa vss vss sky130_fd_pr__res_high_po_1p41 l=10.7
+xmmc2 gn ncas mb vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmm2 mb ba sb vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrm2 sb vss vss sky130_fd_pr__res_high_po_1p41 l=10.7
+
+* floating class-ab control, nfet half
+* ab_n holds two nfet drops, so the output nfet rests at ten times the 10 uA replica
+xmab gp ab_n gn vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* output pfet minimum current
+* a 1/20 copy of the output pfet is compared with a 0.6 uA sink; when it loses, s falls, s_b rises and
+* the floating nfet xmx passes current from gp to gn, so gn takes the drive instead of gp rising further
+xmps s gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmmin s nbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xminvp s_b s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xminvn s_b s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmx gp s_b gn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output devices, 100 uA quiescent
+xmp out gp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xmn out gn vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* miller capacitors, 5 pF each, bottom plates on out
+* no nulling resistors: their contact heads added 50 uV of output noise, and the zero at gm2/cm lies past 80 MHz
+xcm1 gp out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcm2 gn out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* estimated wire loads
+cw1 gp vss 10f
+cw2 gn vss 10f
+cw3 ba vss 5f
+cw4 out vss 20f
+cw5 s vss 2f
+cw6 s_b vss 2f
+.ends

@@ -1,0 +1,3 @@
+.subckt probe a vss
+r1 a vss 10k
+.ends

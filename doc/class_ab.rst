@@ -1,0 +1,64 @@
+Class-AB output stage at 1.8 V
+==============================
+
+The hold buffer's output stage is a floating class-AB stage driven from the
+folded-cascode summing circuit. The output pfet (``xmp``) is driven at its gate
+``gp`` by the output branch of the summing circuit. The output nfet (``xmn``)
+is driven at ``gn``, which is joined to ``gp`` by the floating nfet ``xmab``.
+Both gates move in phase. Two Miller capacitors (``xcm1``, ``xcm2``, 2.5 pF
+each) run from the output to the two gates.
+
+Quiescent current
+-----------------
+
+The quiescent current is set by a translinear loop. The reference stack in
+``bias_network`` carries iref through a replica of ``xmab`` (``xmab_r``) on a
+replica of the output nfet (``xmn_r``), so
+
+    V(ab_n) = Vgs(xmn_r, 10 uA) + Vgs(xmab_r, 10 uA)
+
+and with ``xmab`` at the replica's current density, ``gn`` rests at
+``Vgs(xmn_r)``. The output nfet is ten times ``xmn_r`` and rests near 100 uA.
+The op-amp loop forces the same current through the output pfet. The stack top
+is the iref pin itself, so ``ab_n`` needs no pfet source above it. An RC
+(100 kohm of high-resistance poly, 0.5 pF) filters the reference's noise
+before it reaches ``xmab``.
+
+Why the pfet half of the control was dropped
+--------------------------------------------
+
+The 3.3 V original (Zaidi, Grout and A'ain, section 3.5) places a floating
+pfet beside the floating nfet, with its gate two pfet drops below the supply.
+On this kit the pfet_01v8 threshold is 1.12 V at L = 0.5 um and 0.93 V at
+L = 0.15 um at ss and -40 C (table from ``make char``). With the output pfet
+gate resting at 1.7 V - 0.93 V = 0.77 V, the control pfet would need its gate
+near -0.2 V. A coupling capacitor to the nfet gate does not help, because the
+control pfet's source stays on ``gp``.
+
+The control therefore keeps only its nfet half. Its function for the pfet, a
+minimum current while the output sinks hard, is kept by a comparator with one
+pfet drop:
+
+* ``xmps`` is a 1/20 copy of the output pfet and feeds node ``s``.
+* ``xmmin`` sinks 1.5/12 of the 10 uA reference from ``s``.
+* ``xmx`` is a pfet from ``gp`` to ``gn`` with its gate on ``s`` and its well
+  on ``gp``.
+
+At rest the copy wins and ``s`` sits near vdd, so ``xmx`` is off. When the
+output pfet falls below about 25 uA, ``s`` drops and ``xmx`` passes the
+summing circuit's current from ``gp`` to ``gn``. The output nfet then takes the
+drive instead of ``gp`` rising further. ``xmx`` conducts only while ``gp`` is
+high, so it needs one pfet drop above ``s`` and never a gate below vss.
+
+Headroom
+--------
+
+The two gates rest one output pfet drop below vdd and one output nfet drop
+above vss. Their gap must carry ``xmab`` in saturation at ss, 1.7 V and
+-40 C. The output pfet is short (L = 0.15 um, lowest threshold) and wide
+(240 um), and the output nfet is long (L = 1 um, the lowest nfet threshold) and
+wide (120 um), so both run in weak inversion and the gap is about 110 mV there.
+``xmab`` is 32 um wide so that its saturation voltage stays near 65 mV.
+
+The headroom run (``make run-headroom``, results in ``runs/headroom.md``)
+checks every op-amp device at the four corners and at ff, 1.7 V, 105 C.

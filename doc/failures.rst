@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met while the first whole circuit was brought up,
+with its cause and the fix taken. Figures are from the schematic.
+
+Reference stack left open
+-------------------------
+
+The first ``bias_network`` never connected its ``iref`` port, so the class-AB
+reference stack and every mirror fed from ``nbias`` sat at 0 V and the op-amp
+output went to the rail in the follower operating point
+(``benches/blocks/opamp_dc.sp``). The stack top is now the ``iref`` pin itself.
+
+Folding sources in triode
+-------------------------
+
+With the first folding-source sizes (W = 6 um, L = 1 um, fed from a 1.2 um
+diode) the sources needed 0.43 V of overdrive against the 0.3 V that the
+cascode bias leaves them, and carried 33 uA instead of 50 uA. The pfet mirror
+was widened to an overdrive near 0.17 V.
+
+Floating class-AB nfet in triode at ss and -40 C
+------------------------------------------------
+
+With an output pfet of 80/0.18 um and an output nfet of 20/0.5 um the two
+output gates rested 35 mV apart at ss, 1.7 V, -40 C. The floating nfet
+``xmab`` was in triode and the output quiescent current fell to 27 uA against
+193 uA at ff_cold. The output pfet is now 240/0.15 um (lowest pfet threshold),
+the output nfet 120/1 um (lowest nfet threshold), both in weak inversion, and
+``xmab`` 48/0.5 um. The gap is about 110 mV and the quiescent current stays
+between 84 and 104 uA over the corners (``runs/headroom.md``).
+
+Noise estimate above its limit
+------------------------------
+
+The first whole-circuit noise run gave 183 uV at tt (kT/C 51 uV, op-amp in hold
+137 uV, in track 110 uV) against the 150 uV limit. The largest parts were the
+input pair, the summing mirror, the folding sources, the output nfet and the
+Miller nulling resistors, whose contact heads (about 680 ohm each on a 0.35 um
+poly) added about 50 uV. The fixes, in order: tail from 40 to 60 uA with a
+60/1 um pair, Miller capacitors from 1.5 to 5 pF each without nulling resistors,
+a 3 kohm degeneration under the summing mirror, MIM decoupling on the bias
+lines, and a 0.8 MHz filter on ``ab_n``. The estimate is now 146 uV at ss_hot,
+its worst corner.
+
+Operating-point aids that stalled or drifted
+--------------------------------------------
+
+The loop and noise benches hold the boosted gates and ``x`` at their transient
+levels with aids. A 1 GH inductor from ``out`` to ``x`` made the transient that
+precedes the operating point stop at its first step ("timestep too small") for
+outputs away from 0.9 V. The level path is now a noiseless 1 Gohm resistor.
+The 10 Gohm aids on the boosted gates left the gates up to 0.4 V below their
+transient level, because the junctions on those nodes leak. Each aid is now
+trimmed in a loop until the operating point matches the transient level within
+a few millivolts. Giving the phase sources a dc value for the operating point
+also broke the transient at its start, because the transient then began from
+that dc state; the phase sources are now reset to their final state with
+``alter`` after the transient.
+
+Minimum-current comparator close to its threshold
+-------------------------------------------------
+
+With a 1.5/1 um sink (1.2 uA) the comparator node ``s`` sat halfway at
+out = 0.4 V. There the output pfet has 1.4 V across it, and its short-channel
+barrier lowering lets it carry the quiescent current at a gate voltage that
+leaves its replica, with almost no drain voltage, close to the sink current. The sink is now 0.75/1 um (0.6 uA), and the
+floating device is an nfet driven through an inverter, which needs no pfet
+threshold between the gates.

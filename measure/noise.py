@@ -1,0 +1,79 @@
+import math
+import re
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+
+# kT/C is taken at the top of the temperature range
+KTC_TEMPERATURE = 105.0
+
+_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+_TRANSISTOR = re.compile(r"^onoise_total\.m\.(\S+)\.msky130_fd_pr__[a-z0-9_]+$")
+_RESISTOR = re.compile(r"^onoise_total_r\.(\S+)$")
+_PARTS = ("_thermal", "_1overf")
+
+
+def read_values(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: unreadable ({error})") from None
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = _LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: line {number} is not 'name = value': {line.strip()!r}")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise ValueError(f"{path}: line {number} has a non-numeric value {field!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path}: line {number} has an invalid value {field!r}")
+        values[name] = value
+    if not values:
+        raise ValueError(f"{path}: empty")
+    return values
+
+
+def device_totals(values):
+    # each device's own total, not the parts that ngspice lists beside it
+    devices = {}
+    for name, value in values.items():
+        match = _TRANSISTOR.match(name)
+        if match:
+            devices[match.group(1)] = value
+            continue
+        match = _RESISTOR.match(name)
+        if match and not name.endswith(_PARTS):
+            devices[match.group(1)] = value
+    return devices
+
+
+def block_noise(values, prefix):
+    if "onoise_total" not in values:
+        raise ValueError("no onoise_total in the noise summary")
+    devices = {name: value for name, value in device_totals(values).items()
+               if name.startswith(prefix)}
+    if not devices:
+        raise ValueError(f"no device under {prefix!r} in the noise summary")
+    power = sum(value ** 2 for value in devices.values())
+    if power > values["onoise_total"] ** 2 * (1 + 1e-6):
+        raise ValueError("the block's devices exceed the total output noise")
+    return math.sqrt(power)
+
+
+def ktc(capacitance, temperature=KTC_TEMPERATURE):
+    if not capacitance > 0:
+        raise ValueError(f"capacitance {capacitance!r} is not positive")
+    return math.sqrt(BOLTZMANN * (temperature + 273.15) / capacitance)
+
+
+def root_sum_square(*terms):
+    return math.sqrt(sum(term ** 2 for term in terms))

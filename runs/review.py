@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "runs"
+CONFIG = "runs/runs.toml"
+WORKERS = 6
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
+
+
+class RunFailed(Exception):
+    pass
+
+
+def figures(folder):
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def simulate(config, bench, corner, tag, at=None):
+    out = BUILD / "out" / f"{tag}.{bench}.{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+    if not folders:
+        raise RunFailed(f"{bench} at {corner} ({tag}) left no run folder: {result.stdout.strip()[:300]}")
+    first = result.stdout.splitlines()[0] if result.stdout else "no output"
+    if result.returncode != 0 or ": ngspice:" in first or "no line" in first:
+        raise RunFailed(f"{bench} at {corner} ({tag}) failed: {first[:300]}")
+    return figures(folders[0])
+
+
+def variant(tag, edits):
+    # a copy of the cells with the given replacements, and a configuration that simulates it
+    folder = BUILD / "variants" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for cell in (ROOT / "cells").glob("*.spice"):
+        text = cell.read_text()
+        for file, pattern, replacement in edits:
+            if file == cell.name:
+                text, count = re.subn(pattern, replacement, text, flags=re.M)
+                if count == 0:
+                    raise RunFailed(f"variant {tag}: {pattern!r} not found in {file}")
+        (folder / cell.name).write_text(text)
+    config = (ROOT / CONFIG).read_text().replace('schematic = "cells/{cell}.spice"',
+                                                 f'schematic = "build/runs/variants/{tag}/{{cell}}.spice"')
+    path = BUILD / "variants" / f"{tag}.toml"
+    path.write_text(config)
+    return str(path.relative_to(ROOT))
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(simulate, *job) for job in jobs]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except RunFailed as problem:
+                results.append(problem)
+    return results
+
+
+def cell(value, form="{:.2f}"):
+    if isinstance(value, Exception):
+        return "failed"
+    return form.format(value) if value is not None else "-"
+
+
+def write(name, lines):
+    text = "\n".join(lines) + "\n"
+    (ROOT / "runs" / f"{name}.md").write_text(text)
+    print(text, end="")
+
+
+def noise():
+    corners = ["tt", "ss_hot"]
+    rows = ["| run | corner | kT/C (uV) | op-amp in hold (uV) | op-amp in track (uV) | estimate (uV) |",
+            "|---|---|---|---|---|---|"]
+    results = parallel([(CONFIG, "noise", corner, "design") for corner in corners])
+    for corner, values in zip(corners, results):
+        if isinstance(values, Exception):
+            rows.append(f"| design, cm 5 pF each | {corner} | failed: {values} | | | |")
+            continue
+        rows.append(f"| design, cm 5 pF each | {corner} | {values['ktc_uv']:.1f} | {values['opamp_hold_uv']:.1f} | "
+                    f"{values['opamp_track_uv']:.1f} | {values['noise_uv']:.1f} |")
+    sizes = {"cm 1 pF each": 22.36, "cm 1.5 pF each": 27.39, "cm 5 pF each": 50}
+    jobs = []
+    for label, side in sizes.items():
+        edits = [("output_stage.spice", r"^(xcm[12] \S+ out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+",
+                  rf"\1 w={side} l={side}")]
+        jobs.append((variant(label.replace(" ", "_").replace(".", "p"), edits), "noise", "ss_hot", label))
+    results = parallel(jobs)
+    hold = {}
+    for (label, side), values in zip(sizes.items(), results):
+        if isinstance(values, Exception):
+            rows.append(f"| {label} | ss_hot | failed: {values} | | | |")
+            continue
+        hold[side] = values["opamp_hold_uv"]
+        rows.append(f"| {label} | ss_hot | {values['ktc_uv']:.1f} | {values['opamp_hold_uv']:.1f} | "
+                    f"{values['opamp_track_uv']:.1f} | {values['noise_uv']:.1f} |")
+    rows.append("")
+    if len(hold) == len(sizes):
+        small, large = sizes["cm 1 pF each"], sizes["cm 1.5 pF each"]
+        ratio = (hold[small] / hold[large]) ** 2
+        rows.append(f"Hold noise power ratio, 2 pF against 3 pF of Miller capacitance: {ratio:.2f} (1/Cm gives 1.50).")
+    write("noise", rows)
+
+
+def track_step():
+    margin, step = parallel([(CONFIG, "loop_track", "ss_hot", "track"), (CONFIG, "track_step", "ss_hot", "track")])
+    if isinstance(margin, Exception) or isinstance(step, Exception):
+        write("track_step", [f"failed: {margin if isinstance(margin, Exception) else step}"])
+        return
+    # the margins of each level stand in the log, also when the resistance check withholds pm_deg
+    log = (BUILD / "out" / "track.loop_track.ss_hot" / "spec" / "loop_track" / "ss_hot" / "run.log").read_text()
+    margins = [float(found) for found in re.findall(r"margin ([-0-9.e+]+) deg", log)]
+    if not margins:
+        write("track_step", ["failed: loop_track printed no margin"])
+        return
+    pm = min(margins)
+    zeta = damping(pm)
+    predicted = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
+    rows = ["| corner | loop_track margin (deg) | damping from margin | predicted overshoot (%) | measured overshoot (%) |",
+            "|---|---|---|---|---|",
+            f"| ss_hot | {pm:.1f} | {zeta:.2f} | {predicted:.1f} | {step['overshoot_pct']:.1f} |",
+            "",
+            "The prediction takes the loop as second order with the worst margin that loop_track logged."]
+    write("track_step", rows)
+
+
+def damping(pm):
+    # second-order loop: pm = atan(2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2))
+    low, high = 0.01, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        value = math.degrees(math.atan(2 * middle / math.sqrt(math.sqrt(1 + 4 * middle ** 4) - 2 * middle ** 2)))
+        low, high = (middle, high) if value < pm else (low, middle)
+    return (low + high) / 2
+
+
+def stress():
+    jobs = [(CONFIG, "bootstrap_stress", "ff_cold", "stress"), (CONFIG, "bootstrap_stress", "ff_cold", "stress105", "temp=105")]
+    results = parallel(jobs)
+    rows = ["| run | stress_max_v | limit (vdd) |", "|---|---|---|"]
+    for label, values in zip(["ff, 1.9 V, -40 C", "ff, 1.9 V, 105 C"], results):
+        rows.append(f"| {label} | {cell(values if isinstance(values, Exception) else values.get('stress_max_v'), '{:.3f}')} | 1.9 |")
+    write("stress", rows)
+
+
+def cnm():
+    sides = {"0 fF": None, "50 fF": 5.0, "100 fF": 7.07, "200 fF": 10.0, "400 fF": 14.14}
+    corners = ["ss_hot", "ff_cold"]
+    configs = {}
+    for label, side in sides.items():
+        if side is None:
+            edits = [("input_stage.spice", r"^xcnm[12] .*\n", "")]
+        else:
+            edits = [("input_stage.spice", r"^(xcnm[12] \S+ \S+ sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+", rf"\1 w={side} l={side}")]
+        configs[label] = variant("cnm_" + label.replace(" ", ""), edits)
+    jobs = [(configs[label], bench, corner, f"cnm{label.replace(' ', '')}")
+            for label in sides for corner in corners for bench in ("input_capacitance", "loop_hold", "step")]
+    results = iter(parallel(jobs))
+    rows = ["| C_NM each | corner | C at x, 1 MHz (fF) | C at x, 10 MHz (fF) | hold margin (deg) | settling error (mV) |",
+            "|---|---|---|---|---|---|"]
+    for label in sides:
+        for corner in corners:
+            capacitance, loop, step = next(results), next(results), next(results)
+            rows.append(f"| {label} | {corner} | {cell(value(capacitance, 'cx_1meg_ff'), '{:.0f}')} | "
+                        f"{cell(value(capacitance, 'cx_10meg_ff'), '{:.0f}')} | {cell(value(loop, 'pm_deg'), '{:.1f}')} | "
+                        f"{cell(value(step, 'settle_error_mv'), '{:.3f}')} |")
+    write("cnm", rows)
+
+
+def value(values, name):
+    if isinstance(values, Exception):
+        return values
+    return values.get(name)
+
+
+def fold():
+    corners = ["ss_hot", "ss_cold"]
+    results = parallel([(CONFIG, "fold_edge", corner, "fold") for corner in corners])
+    names = ["fold_a_min_v", "fold_b_min_v", "branch_a_min_ua", "branch_b_min_ua",
+             "pfet_min_up_hold_ua", "pfet_min_down_hold_ua", "nfet_min_up_hold_ua", "nfet_min_down_hold_ua",
+             "pfet_min_ua", "nfet_min_ua", "pfet_max_ua", "nfet_max_ua"]
+    rows = ["| corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for corner, values in zip(corners, results):
+        rows.append(f"| {corner} | " + " | ".join(cell(value(values, name), "{:.3f}") for name in names) + " |")
+    write("fold_edge", rows)
+
+
+def crossings():
+    corners = ["ss_cold", "ff_hot_low", "ff_slow_passives", "ss_fast_passives"]
+    benches = {"function": "error_mv", "loop_hold": "pm_deg", "loop_track": "pm_deg", "step": "settle_error_mv",
+               "switch_ron": "ron_max_ohm", "injection": "inject_mv_max"}
+    jobs = [(CONFIG, bench, corner, "cross") for corner in corners for bench in benches]
+    results = iter(parallel(jobs))
+    rows = ["| corner | " + " | ".join(f"{bench}.{name}" for bench, name in benches.items()) + " |",
+            "|---" * (len(benches) + 1) + "|"]
+    for corner in corners:
+        rows.append(f"| {corner} | " + " | ".join(cell(value(next(results), name), "{:.3f}") for name in benches.values()) + " |")
+    write("crossings", rows)
+
+
+def coupling():
+    # 10 fF from x to the hold wire, the top-level wiring that no leaf carries yet
+    edits = [("sampling_network.spice", r"^(\* estimated wire loads\n)", r"\1cx_hold x hold 10f\n")]
+    plain, coupled = parallel([(CONFIG, "function", "tt", "plain"),
+                               (variant("x_hold_10f", edits), "function", "tt", "coupled")])
+    rows = ["| wiring | function error (mV) |", "|---|---|",
+            f"| leaves as drawn in the schematic | {cell(value(plain, 'error_mv'), '{:.3f}')} |",
+            f"| plus 10 fF from x to hold | {cell(value(coupled, 'error_mv'), '{:.3f}')} |"]
+    write("coupling", rows)
+
+
+RUNS = {"coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="runs of the design review, recorded under runs/")
+    parser.add_argument("run", choices=sorted(RUNS))
+    arguments = parser.parse_args()
+    try:
+        RUNS[arguments.run]()
+    except RunFailed as problem:
+        sys.exit(f"review: {problem}")
+
+
+if __name__ == "__main__":
+    main()
