@@ -14,13 +14,14 @@ vearly ph_early 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 2
 vprobe amp_out out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 
-* operating point aids, open from 1 kHz and noiseless
+* operating point aids, open at the loop crossover and noiseless
+* each aid starts at the boosted level expected from a 0.94 boost ratio, so it barely loads the transient
 * out sets x through a level source, and the flip switch's boosted gate keeps its transient level
 * inductors in these paths stall the transient, so they are noiseless resistors
 vlevel out level_x dc {level - 0.9}
 rlevel level_x x 1g noisy=0
-vaid_flip aid_flip 0 dc 0
-raid_flip aid_flip xsample.xflip.gate 10g noisy=0
+vaid_flip aid_flip 0 dc {level + 0.94*vdd}
+raid_flip aid_flip xsample.xflip.gate 10meg noisy=0
 
 .control
 let pm_worst = 1000
@@ -36,13 +37,21 @@ foreach target 0.4 0.9 1.4
   alter @vtrack[pwl] = [ 0 0 1 0 ]
   alter @vearly[pwl] = [ 0 0 1 0 ]
 
-  * the boosted node leaks through its aid, so the aid is trimmed to the transient level
+  * the boosted node leaks (about 1 nA at 105 C), so the aid is set
+  * to the transient level by a chord iteration
   set flip_target = "$&gate_level"
-  set flip_aid = "$&gate_level"
+  set flip_aid = "$flip_target"
   alter vaid_flip dc = $flip_aid
   op
-  repeat 8
-    let flip_next = $flip_aid + $flip_target - v(xsample.xflip.gate)
+  set flip_first = "$&v(xsample.xflip.gate)"
+  let flip_next = $flip_target + 0.2
+  set flip_aid = "$&flip_next"
+  alter vaid_flip dc = $flip_aid
+  op
+  let flip_slope = (v(xsample.xflip.gate) - $flip_first) / 0.2
+  set flip_slope = "$&flip_slope"
+  repeat 4
+    let flip_next = $flip_aid + ($flip_target - v(xsample.xflip.gate)) / $flip_slope
     set flip_aid = "$&flip_next"
     alter vaid_flip dc = $flip_aid
     op

@@ -14,11 +14,12 @@ vearly ph_early 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 2
 vprobe amp_out out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 
-* operating point aids for the boosted gates, open from 1 kHz and noiseless
-vaid_input aid_input 0 dc 0
-raid_input aid_input xinput.gate 10g noisy=0
-vaid_reset aid_reset 0 dc 0
-raid_reset aid_reset xsample.reset_gate 10g noisy=0
+* operating point aids for the boosted gates, open at the loop crossover and noiseless
+* each aid starts at the boosted level expected from a 0.94 boost ratio, so it barely loads the transient
+vaid_input aid_input 0 dc {level + 0.94*vdd}
+raid_input aid_input xinput.gate 10meg noisy=0
+vaid_reset aid_reset 0 dc {0.9 + 0.94*vdd}
+raid_reset aid_reset xsample.reset_gate 10meg noisy=0
 
 .control
 let pm_worst = 1000
@@ -35,26 +36,45 @@ foreach target 0.4 0.9 1.4
   alter @vtrack[pwl] = [ 0 $&track_level 1 $&track_level ]
   alter @vearly[pwl] = [ 0 $&track_level 1 $&track_level ]
 
-  * the boosted nodes leak through their aids, so the aids are trimmed to the transient levels
+  * the boosted nodes leak (about 1 nA at 105 C), so the aids are set
+  * to the transient levels by a chord iteration
   set input_target = "$&input_gate"
-  set input_aid = "$&input_gate"
   set reset_target = "$&reset_gate"
-  set reset_aid = "$&reset_gate"
+  set input_aid = "$input_target"
   alter vaid_input dc = $input_aid
+  set reset_aid = "$reset_target"
   alter vaid_reset dc = $reset_aid
   op
-  repeat 8
-    let input_next = $input_aid + $input_target - v(xinput.gate)
+  set input_first = "$&v(xinput.gate)"
+  let input_next = $input_target + 0.2
+  set input_aid = "$&input_next"
+  alter vaid_input dc = $input_aid
+  set reset_first = "$&v(xsample.reset_gate)"
+  let reset_next = $reset_target + 0.2
+  set reset_aid = "$&reset_next"
+  alter vaid_reset dc = $reset_aid
+  op
+  let input_slope = (v(xinput.gate) - $input_first) / 0.2
+  set input_slope = "$&input_slope"
+  let reset_slope = (v(xsample.reset_gate) - $reset_first) / 0.2
+  set reset_slope = "$&reset_slope"
+  repeat 4
+    let input_next = $input_aid + ($input_target - v(xinput.gate)) / $input_slope
     set input_aid = "$&input_next"
-    let reset_next = $reset_aid + $reset_target - v(xsample.reset_gate)
-    set reset_aid = "$&reset_next"
     alter vaid_input dc = $input_aid
+    let reset_next = $reset_aid + ($reset_target - v(xsample.reset_gate)) / $reset_slope
+    set reset_aid = "$&reset_next"
     alter vaid_reset dc = $reset_aid
     op
   end
-  let ron_input = 1 / @m.xinput.xmain.msky130_fd_pr__nfet_01v8[gds]
+  * the input path is the series poly and the switch; [resistance] leaves out the body's temperature
+  * coefficients, so the kit's tc1 and tc2 about its 30 C nominal are applied here
+  let series_temp = @r.xinput.xseries.x0.rbody[temp] - 30
+  let series_body = @r.xinput.xseries.x0.rbody[resistance] * (1 + 0.514e-3 * series_temp + 1.22e-6 * series_temp^2)
+  let ron_input = @r.xinput.xseries.x0.rhead[resistance] + series_body + 1 / @m.xinput.xmain.msky130_fd_pr__nfet_01v8[gds]
   let ron_reset = 1 / @m.xsample.xreset.msky130_fd_pr__nfet_01v8[gds]
-  echo "level $target V: input switch $&ron_input ohm, reset switch $&ron_reset ohm, out $&v(out) V, gates $&v(xinput.gate) V and $&v(xsample.reset_gate) V"
+  let aid_current = (v(aid_input) - v(xinput.gate)) / 10e6 * 1e9
+  echo "level $target V: input switch $&ron_input ohm, reset switch $&ron_reset ohm, out $&v(out) V, gates $&v(xinput.gate) V and $&v(xsample.reset_gate) V, input gate aid $&aid_current nA"
   if ron_input < 100
     echo "input switch below 100 ohm"
     let pm_worst = -1000

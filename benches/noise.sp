@@ -11,15 +11,16 @@ vhold ph_hold 0 pwl(0 0 10n 0 11n {vdd*(1-state)} 280n {vdd*(1-state)} 281n 0 29
 vtrack ph_track 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
 vearly ph_early 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
 
-* operating point aids, open from 1 kHz and noiseless
+* operating point aids, open at the loop crossover and noiseless
+* each aid starts at the boosted level expected from a 0.94 boost ratio, so it barely loads the transient
 * in hold out sets x; the boosted gates of the closed switches keep their transient levels
 rlevel out x 1g noisy=0
-vaid_flip aid_flip 0 dc 0
-raid_flip aid_flip xsample.xflip.gate 10g noisy=0
-vaid_input aid_input 0 dc 0
-raid_input aid_input xinput.gate 10g noisy=0
-vaid_reset aid_reset 0 dc 0
-raid_reset aid_reset xsample.reset_gate 10g noisy=0
+vaid_flip aid_flip 0 dc {0.9 + 0.94*vdd}
+raid_flip aid_flip xsample.xflip.gate 10meg noisy=0
+vaid_input aid_input 0 dc {0.9 + 0.94*vdd}
+raid_input aid_input xinput.gate 10meg noisy=0
+vaid_reset aid_reset 0 dc {0.9 + 0.94*vdd}
+raid_reset aid_reset xsample.reset_gate 10meg noisy=0
 
 .control
 
@@ -35,13 +36,21 @@ alter @vhold[pwl] = [ 0 $&hold_level 1 $&hold_level ]
 alter @vtrack[pwl] = [ 0 0 1 0 ]
 alter @vearly[pwl] = [ 0 0 1 0 ]
 
-* the boosted node leaks through its aid, so the aid is trimmed to the transient level
+* the boosted node leaks (about 1 nA at 105 C), so the aid is set
+* to the transient level by a chord iteration
 set flip_target = "$&flip_gate"
-set flip_aid = "$&flip_gate"
+set flip_aid = "$flip_target"
 alter vaid_flip dc = $flip_aid
 op
-repeat 8
-  let flip_next = $flip_aid + $flip_target - v(xsample.xflip.gate)
+set flip_first = "$&v(xsample.xflip.gate)"
+let flip_next = $flip_target + 0.2
+set flip_aid = "$&flip_next"
+alter vaid_flip dc = $flip_aid
+op
+let flip_slope = (v(xsample.xflip.gate) - $flip_first) / 0.2
+set flip_slope = "$&flip_slope"
+repeat 4
+  let flip_next = $flip_aid + ($flip_target - v(xsample.xflip.gate)) / $flip_slope
   set flip_aid = "$&flip_next"
   alter vaid_flip dc = $flip_aid
   op
@@ -68,18 +77,31 @@ alter @vtrack[pwl] = [ 0 $&track_level 1 $&track_level ]
 alter @vearly[pwl] = [ 0 $&track_level 1 $&track_level ]
 
 set input_target = "$&input_gate"
-set input_aid = "$&input_gate"
 set reset_target = "$&reset_gate"
-set reset_aid = "$&reset_gate"
+set input_aid = "$input_target"
 alter vaid_input dc = $input_aid
+set reset_aid = "$reset_target"
 alter vaid_reset dc = $reset_aid
 op
-repeat 8
-  let input_next = $input_aid + $input_target - v(xinput.gate)
+set input_first = "$&v(xinput.gate)"
+let input_next = $input_target + 0.2
+set input_aid = "$&input_next"
+alter vaid_input dc = $input_aid
+set reset_first = "$&v(xsample.reset_gate)"
+let reset_next = $reset_target + 0.2
+set reset_aid = "$&reset_next"
+alter vaid_reset dc = $reset_aid
+op
+let input_slope = (v(xinput.gate) - $input_first) / 0.2
+set input_slope = "$&input_slope"
+let reset_slope = (v(xsample.reset_gate) - $reset_first) / 0.2
+set reset_slope = "$&reset_slope"
+repeat 4
+  let input_next = $input_aid + ($input_target - v(xinput.gate)) / $input_slope
   set input_aid = "$&input_next"
-  let reset_next = $reset_aid + $reset_target - v(xsample.reset_gate)
-  set reset_aid = "$&reset_next"
   alter vaid_input dc = $input_aid
+  let reset_next = $reset_aid + ($reset_target - v(xsample.reset_gate)) / $reset_slope
+  set reset_aid = "$&reset_next"
   alter vaid_reset dc = $reset_aid
   op
 end

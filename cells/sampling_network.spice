@@ -7,14 +7,15 @@ xcsample x bottom sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 $ 2.0 pF
 xcdecouple vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
 
 * flip switch
-xflip out bottom hold vdd vss bootstrap_switch $ same cell as the input switch, 141 ohm at ss_hot
+xflip out bottom hold vdd vss bootstrap_switch $ same cell as the input switch, 148 ohm at ss_hot
 
 * reset switch
 xreset x reset_gate out vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small for low injected charge
 
 * reset phases
-* The reset boost is ordered like bootstrap_switch (collapse, boost device open, pull-down)
-* with faster stages, so the gate falls within 0.7 ns of track_early.
+* the reset boost collapses the capacitor bottom first, then opens the boost device and
+* starts the gate pull-down together on reset_dd, so the gate falls within 0.7 ns of
+* track_early.
 xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_invertp reset_b track_early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_delay1p reset_delay1 track_early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,6 +2,8 @@ import math
 import re
 from pathlib import Path
 
+from measure.waveform import read_text
+
 BOLTZMANN = 1.380649e-23
 
 # kT/C is taken at the top of the temperature range
@@ -15,12 +17,7 @@ _PARTS = ("_thermal", "_1overf")
 
 def read_values(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: unreadable ({error})") from None
+    text = read_text(path)
 
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -34,12 +31,26 @@ def read_values(path):
             value = float(field)
         except ValueError:
             raise ValueError(f"{path}: line {number} has a non-numeric value {field!r}") from None
-        if not math.isfinite(value) or value < 0:
+        if value < 0 or math.isinf(value):
             raise ValueError(f"{path}: line {number} has an invalid value {field!r}")
+        # ngspice writes nan for the thermal part of some switches that are off;
+        # block_noise refuses it wherever it would enter the figure
         values[name] = value
     if not values:
         raise ValueError(f"{path}: empty")
     return values
+
+
+def _path(name):
+    for head in ("onoise_total.m.", "onoise_total_r.", "inoise_total.m.", "inoise_total_r."):
+        if name.startswith(head):
+            return name[len(head):]
+    return ""
+
+
+def ignored_nan(values, prefix):
+    return sorted(name for name, value in values.items()
+                  if math.isnan(value) and not _path(name).startswith(prefix))
 
 
 def device_totals(values):
@@ -59,6 +70,12 @@ def device_totals(values):
 def block_noise(values, prefix):
     if "onoise_total" not in values:
         raise ValueError("no onoise_total in the noise summary")
+    if math.isnan(values["onoise_total"]):
+        raise ValueError("onoise_total is nan")
+    unknown = sorted(name for name, value in values.items()
+                     if math.isnan(value) and _path(name).startswith(prefix))
+    if unknown:
+        raise ValueError(f"nan in the noise of {unknown[0]}")
     devices = {name: value for name, value in device_totals(values).items()
                if name.startswith(prefix)}
     if not devices:

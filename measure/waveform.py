@@ -24,14 +24,18 @@ def _is_number(field):
     return True
 
 
-def read_wrdata(path, vectors):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise ValueError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: unreadable ({error})") from None
+
+
+def read_wrdata(path, vectors):
+    path = Path(path)
+    text = read_text(path)
 
     rows = [(number, line.split())
             for number, line in enumerate(text.splitlines(), start=1)

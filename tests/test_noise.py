@@ -101,3 +101,25 @@ def test_noise_post_fails_without_capacitor(tmp_path, post, cases):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "sampling_capacitor.txt: missing" in result.stderr
+
+
+def test_nan_outside_the_block_is_reported_not_counted():
+    values = {"onoise_total": 1e-4,
+              "onoise_total.m.xamp.xm1.msky130_fd_pr__nfet_01v8": 3e-5,
+              "onoise_total.m.xinput.xoff.msky130_fd_pr__nfet_01v8.id": float("nan")}
+    assert block_noise(values, "xamp.") == pytest.approx(3e-5)
+    from measure.noise import ignored_nan
+    assert ignored_nan(values, "xamp.") == ["onoise_total.m.xinput.xoff.msky130_fd_pr__nfet_01v8.id"]
+
+
+def test_nan_inside_the_block_fails():
+    values = {"onoise_total": 1e-4,
+              "onoise_total.m.xamp.xm1.msky130_fd_pr__nfet_01v8": 3e-5,
+              "onoise_total.m.xamp.xm1.msky130_fd_pr__nfet_01v8.id": float("nan")}
+    with pytest.raises(ValueError, match="nan in the noise of onoise_total.m.xamp.xm1"):
+        block_noise(values, "xamp.")
+
+
+def test_nan_total_fails():
+    with pytest.raises(ValueError, match="onoise_total is nan"):
+        block_noise({"onoise_total": float("nan")}, "xamp.")

@@ -21,17 +21,17 @@ rheld bottom held 20k
 .control
 tran 20p 2u 0 20p
 
-set device = ( invertn invertp delay1pa delay1pb delay1nb delay1na sharp1n sharp1p delay2pa delay2pb delay2nb delay2na sharp2n sharp2p delay3pa delay3pb delay3nb delay3na sharp3n sharp3p sharp4n sharp4p main charge bottom bottomhold boost follow boostup boostdn boosthold cascode park1 park2 pull1 pull2 )
-set drain  = ( xdut.track_b xdut.track_b xdut.delay1_up xdut.delay1 xdut.delay1 xdut.delay1_down xdut.track_d xdut.track_d xdut.delay2_up xdut.delay2 xdut.delay2 xdut.delay2_down xdut.track_dd xdut.track_dd xdut.delay3_up xdut.delay3 xdut.delay3 xdut.delay3_down xdut.track_ddd xdut.track_ddd xdut.discharge xdut.discharge bottom xdut.boost_top xdut.boost_bottom xdut.boost_bottom xdut.gate vin xdut.boost_gate xdut.boost_gate xdut.boost_gate xdut.gate xdut.cascode_source xdut.cascode_source xdut.cascode_source xdut.pull_stack )
-set gate   = ( track track track vss vdd track xdut.delay1 xdut.delay1 xdut.track_d vss vdd xdut.track_d xdut.delay2 xdut.delay2 xdut.track_dd vss vdd xdut.track_dd xdut.delay3 xdut.delay3 xdut.track_ddd xdut.track_ddd xdut.gate xdut.gate xdut.delay1 xdut.discharge xdut.boost_gate xdut.gate xdut.track_dd xdut.track_dd xdut.gate vdd xdut.track_b xdut.discharge xdut.discharge xdut.track_b )
-set source = ( vss vdd vdd xdut.delay1_up xdut.delay1_down vss vss vdd vdd xdut.delay2_up xdut.delay2_down vss vss vdd vdd xdut.delay3_up xdut.delay3_down vss vss vdd vss vdd vin vdd vss vss xdut.boost_top xdut.boost_bottom vdd xdut.boost_bottom xdut.boost_bottom xdut.cascode_source vdd vdd xdut.pull_stack vss )
-set bulk   = ( vss vdd vdd vdd vss vss vss vdd vdd vdd vss vss vss vdd vdd vdd vss vss vss vdd vss vdd vss xdut.boost_top vss vss xdut.boost_top vss vdd vss vss vss vdd vdd vss vss )
+set device = ( invertn invertp delay1pb delay1pa delay1na delay1nb sharp1n sharp1p delay2pb delay2pa delay2na delay2nb sharp2n sharp2p delay3pb delay3pa delay3na delay3nb sharp3n sharp3p sharp4n sharp4p main charge bottom bottomhold boost follow boostupa boostupb boostdn boosthold cascode park1 park2 pull1 pull2 )
+set drain  = ( xdut.track_b xdut.track_b xdut.delay1_up xdut.delay1 xdut.delay1 xdut.delay1_down xdut.track_d xdut.track_d xdut.delay2_up xdut.delay2 xdut.delay2 xdut.delay2_down xdut.track_dd xdut.track_dd xdut.delay3_up xdut.delay3 xdut.delay3 xdut.delay3_down xdut.track_ddd xdut.track_ddd xdut.discharge xdut.discharge bottom xdut.boost_top xdut.boost_bottom xdut.boost_bottom xdut.gate xdut.source xdut.boost_up xdut.boost_gate xdut.boost_gate xdut.boost_gate xdut.gate xdut.cascode_source xdut.cascode_source xdut.cascode_source xdut.pull_stack )
+set gate   = ( track track vss track track vdd xdut.delay1 xdut.delay1 vss xdut.track_d xdut.track_d vdd xdut.delay2 xdut.delay2 vss xdut.track_dd xdut.track_dd vdd xdut.delay3 xdut.delay3 xdut.track_ddd xdut.track_ddd xdut.gate xdut.gate xdut.delay1 xdut.discharge xdut.boost_gate xdut.gate xdut.track_dd xdut.track_ddd xdut.track_dd xdut.gate vdd xdut.track_b xdut.discharge xdut.discharge xdut.track_b )
+set source = ( vss vdd vdd xdut.delay1_up xdut.delay1_down vss vss vdd vdd xdut.delay2_up xdut.delay2_down vss vss vdd vdd xdut.delay3_up xdut.delay3_down vss vss vdd vss vdd xdut.source vdd vss vss xdut.boost_top xdut.boost_bottom vdd xdut.boost_up xdut.boost_bottom xdut.boost_bottom xdut.cascode_source vdd vdd xdut.pull_stack vss )
+set bulk   = ( vss vdd vdd vdd vss vss vss vdd vdd vdd vss vss vss vdd vdd vdd vss vss vss vdd vss vdd vss xdut.boost_top vss vss xdut.boost_top vss vdd vdd vss vss vss vdd vdd vss vss )
 
 * peak terminal voltages
 echo "device      vgs      vgd      vds      vgb"
 let worst = 0
 let i = 1
-while i <= 36
+while i <= 37
   set k = "$&i"
   let gs = vecmax(abs(v($gate[$k]) - v($source[$k])))
   let gd = vecmax(abs(v($gate[$k]) - v($drain[$k])))
@@ -44,9 +44,16 @@ while i <= 36
   let i = i + 1
 end
 
+* gate fully low after the last track fall
+let half = v(vdd)[0] / 2
+meas tran track_edge when v(track)=half fall=1 from=1400n
+meas tran gate_edge when v(xdut.gate)=0.3 fall=1 from=1400n
+let gate_low = (gate_edge - track_edge) * 1e9
+
 let supply = v(vdd)[0]
 let margin = supply - worst
 echo "stress_max_v = $&worst"
 echo "stress_margin_v = $&margin"
+echo "gate_low_ns = $&gate_low"
 .endc
 .end

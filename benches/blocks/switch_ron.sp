@@ -38,7 +38,7 @@ rload_bottom bottom_b 0 20k
 .control
 tran 0.1n 1750n
 
-* input switch
+* input path from the vin port, series resistor and switch together
 let ron_in = (v(vin) - v(bottom_in)) / (v(bottom_in) / 5k)
 meas tran ron_04 find ron_in at=450n
 meas tran ron_09 find ron_in at=950n
@@ -47,8 +47,14 @@ let ron_max = max(ron_04, max(ron_09, ron_14))
 let ron_min = min(ron_04, min(ron_09, ron_14))
 let ron_delta = ron_max - ron_min
 
+* switch alone
+let ron_main = (v(xinput.source) - v(bottom_in)) / (v(bottom_in) / 5k)
+meas tran main_04 find ron_main at=450n
+meas tran main_14 find ron_main at=1450n
+let main_max = max(main_04, main_14)
+
 * boost ratio at both ends of the range
-let ratio = (v(xinput.gate) - v(vin)) / v(vdd)
+let ratio = (v(xinput.gate) - v(xinput.source)) / v(vdd)
 meas tran ratio_04 find ratio at=450n
 meas tran ratio_14 find ratio at=1450n
 let boost_ratio = min(ratio_04, ratio_14)
@@ -73,6 +79,7 @@ let track_pole = 1e-6 / (2 * pi * (reset_ron + ron_max + 100) * 2p)
 echo "ron_min_ohm = $&ron_min"
 echo "ron_max_ohm = $&ron_max"
 echo "ron_delta_ohm = $&ron_delta"
+echo "switch_ron_max_ohm = $&main_max"
 echo "boost_ratio = $&boost_ratio"
 echo "reset_ron_ohm = $&reset_ron"
 echo "flip_ron_max_ohm = $&flip_max"

@@ -24,9 +24,10 @@ vtrack ph_track 0 pwl(0 0 10n 0 11n {vdd} 280n {vdd} 281n 0)
 vearly ph_early 0 pwl(0 0 10n 0 11n {vdd} 278n {vdd} 279n 0)
 
 * operating point aids, noiseless
+* each aid starts at the boosted level expected from a 0.94 boost ratio, so it barely loads the transient
 rlevel out x 1g noisy=0
-vaid_flip aid_flip 0 dc 0
-raid_flip aid_flip xsample.xflip.gate 10g noisy=0
+vaid_flip aid_flip 0 dc {0.9 + 0.94*vdd}
+raid_flip aid_flip xsample.xflip.gate 10meg noisy=0
 
 .control
 tran 0.5n 600n 0 1n
@@ -37,11 +38,18 @@ alter @vhold[pwl] = [ 0 $&hold_level 1 $&hold_level ]
 alter @vtrack[pwl] = [ 0 0 1 0 ]
 alter @vearly[pwl] = [ 0 0 1 0 ]
 set flip_target = "$&flip_gate"
-set flip_aid = "$&flip_gate"
+set flip_aid = "$flip_target"
 alter vaid_flip dc = $flip_aid
 op
-repeat 8
-  let flip_next = $flip_aid + $flip_target - v(xsample.xflip.gate)
+set flip_first = "$&v(xsample.xflip.gate)"
+let flip_next = $flip_target + 0.2
+set flip_aid = "$&flip_next"
+alter vaid_flip dc = $flip_aid
+op
+let flip_slope = (v(xsample.xflip.gate) - $flip_first) / 0.2
+set flip_slope = "$&flip_slope"
+repeat 4
+  let flip_next = $flip_aid + ($flip_target - v(xsample.xflip.gate)) / $flip_slope
   set flip_aid = "$&flip_next"
   alter vaid_flip dc = $flip_aid
   op
