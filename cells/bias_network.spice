@@ -2,7 +2,7 @@
 
 * class-ab reference stack, fed by iref
 * mab_r replicates the floating control at a third of its width, mn_r the output nfet at a tenth
-xmab_r iref iref nbias vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmab_r iref iref nbias vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ab_n filter
 * the reference stack's noise would reach the output nfet gate, so a 0.8 MHz rc comes between

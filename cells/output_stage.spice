@@ -15,19 +15,21 @@ xrm2 sb vss vss sky130_fd_pr__res_high_po_1p41 l=10.7
 
 * floating class-ab control, nfet half
 * ab_n holds two nfet drops, so the output nfet rests at ten times the 10 uA replica
-xmab gp ab_n gn vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmab gp ab_n gn vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * output pfet minimum current
 * a 1/20 copy of the output pfet is compared with a 0.6 uA sink; when it loses, s falls, s_b rises and
 * the floating nfet xmx passes current from gp to gn, so gn takes the drive instead of gp rising further
-xmps s gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmps s gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmmin s nbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
 xminvp s_b s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xminvn s_b s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmx gp s_b gn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output devices, 100 uA quiescent
-xmp out gp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* the pfet is short and wide for the lowest threshold at ss and -40 C; below 0.16 um its gate rises
+* past the folded cascode at ff, 1.7 V and 105 C
+xmp out gp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.16 ad=116 as=116 pd=800.58 ps=800.58
 xmn out gn vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * miller capacitors, 5 pF each, bottom plates on out
