@@ -37,13 +37,13 @@ xreset_sharp3n reset_discharge reset_dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.
 xreset_sharp3p reset_discharge reset_dd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * private vcm copy for the reset boost
-* The boost capacitor bottom is charged from this node and not from out, so the
+* the boost capacitor bottom is charged from this node and not from out, so the
 * charge it draws at each edge never reaches the op-amp loop while x is being sampled.
 xreference vcm reset_reference vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 47k, 50 ns with creference
 xcreference reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 
 * reset boost
-* The n-wells of reset_charge and reset_boost sit on reset_top, which rises above vdd.
+* the n-wells of reset_charge and reset_boost sit on reset_top, which rises above vdd.
 xcreset_boost reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF
 xreset_charge reset_top reset_gate vdd reset_top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_bottom reset_bottom reset_delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_follow in the collapse

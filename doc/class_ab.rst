@@ -40,25 +40,38 @@ minimum current while the output sinks hard, is kept by a comparator with one
 pfet drop:
 
 * ``xmps`` is a 1/20 copy of the output pfet and feeds node ``s``.
-* ``xmmin`` sinks 1.5/12 of the 10 uA reference from ``s``.
-* ``xmx`` is a pfet from ``gp`` to ``gn`` with its gate on ``s`` and its well
-  on ``gp``.
+* ``xmmin`` sinks 0.6 uA (a 0.75/1 um copy of the 12/1 um reference) from ``s``.
+* an inverter turns ``s`` into ``s_b``.
+* ``xmx`` is an nfet from ``gp`` to ``gn`` with its gate on ``s_b``.
 
-At rest the copy wins and ``s`` sits near vdd, so ``xmx`` is off. When the
-output pfet falls below about 25 uA, ``s`` drops and ``xmx`` passes the
-summing circuit's current from ``gp`` to ``gn``. The output nfet then takes the
-drive instead of ``gp`` rising further. ``xmx`` conducts only while ``gp`` is
-high, so it needs one pfet drop above ``s`` and never a gate below vss.
+At rest the copy wins, ``s`` sits near vdd and ``s_b`` near vss, so ``xmx`` is
+off. When the output pfet falls below about 12 uA, ``s`` drops, ``s_b`` rises
+and ``xmx`` passes the summing circuit's current from ``gp`` to ``gn``. The
+output nfet then takes the drive instead of ``gp`` rising further. The only
+pfet gate-source drop in the loop is the inverter's, between vdd and ``s``.
+In the fold-node run (``make run-fold``) the output pfet keeps at least 27 uA
+while the output sinks through the hold edge at ss and -40 C.
 
 Headroom
 --------
 
 The two gates rest one output pfet drop below vdd and one output nfet drop
 above vss. Their gap must carry ``xmab`` in saturation at ss, 1.7 V and
--40 C. The output pfet is short (L = 0.15 um, lowest threshold) and wide
-(240 um), and the output nfet is long (L = 1 um, the lowest nfet threshold) and
-wide (120 um), so both run in weak inversion and the gap is about 110 mV there.
-``xmab`` is 32 um wide so that its saturation voltage stays near 65 mV.
+-40 C. The output pfet is short (L = 0.16 um) and wide (400 um), and the output
+nfet is long (L = 1 um, the lowest nfet threshold) and wide (120 um), so both
+run in weak inversion and the gap is about 105 mV there. ``xmab`` is 96 um
+wide so that its saturation voltage stays near 50 mV.
+
+The pfet length is a compromise. At L = 0.15 um the gap at ss and -40 C is
+largest, but at ff, 1.7 V and 105 C the pfet gate rises to 1.44 V with the
+output at 0.4 V, the right folded cascode leaves saturation and the hold loop
+gain falls to 39 dB. At L = 0.17 um the cascode is safe there, but the gap at
+ss and -40 C leaves ``xmab`` 16 mV above saturation. L = 0.16 um keeps 58 mV at
+ss and -40 C and 58 dB of hold loop gain (output at 0.4 V) at ff, 1.7 V, 105 C, where the cascode
+still stays 14 mV above saturation at 0.9 V against the 50 mV margin asked of every
+device.
 
 The headroom run (``make run-headroom``, results in ``runs/headroom.md``)
-checks every op-amp device at the four corners and at ff, 1.7 V, 105 C.
+checks every op-amp device at the four corners and at ff, 1.7 V, 105 C. All
+figures in this section come from schematic operating points of that run and
+of loop_hold.

@@ -26,10 +26,21 @@ Floating class-AB nfet in triode at ss and -40 C
 With an output pfet of 80/0.18 um and an output nfet of 20/0.5 um the two
 output gates rested 35 mV apart at ss, 1.7 V, -40 C. The floating nfet
 ``xmab`` was in triode and the output quiescent current fell to 27 uA against
-193 uA at ff_cold. The output pfet is now 240/0.15 um (lowest pfet threshold),
-the output nfet 120/1 um (lowest nfet threshold), both in weak inversion, and
-``xmab`` 48/0.5 um. The gap is about 110 mV and the quiescent current stays
-between 84 and 104 uA over the corners (``runs/headroom.md``).
+193 uA at ff_cold. The output pfet is now short and wide, the output nfet
+120/1 um (lowest nfet threshold), both in weak inversion, and ``xmab`` 96/0.5
+um. The gap is about 105 mV and the quiescent current stays between 94 and
+105 uA over the corners (``runs/headroom.md``).
+
+Hold loop gain lost at ff, 1.7 V, 105 C
+---------------------------------------
+
+With the output pfet at 240/0.15 um the crossing run at ff, 1.7 V, 105 C
+(``make run-crossings``) found the hold loop gain at 39 dB with the output at
+0.4 V, and loop_hold missed its output level by 11.7 mV. The pfet's threshold
+there is so low that its gate rose to 1.44 V and pushed the right folded
+cascode out of saturation. At 0.17 um the gap at ss and -40 C became too small
+for ``xmab``. The pfet is now 400/0.16 um, which gives 58 dB there and keeps
+``xmab`` 58 mV above saturation at ss and -40 C.
 
 Noise estimate above its limit
 ------------------------------
@@ -41,8 +52,8 @@ Miller nulling resistors, whose contact heads (about 680 ohm each on a 0.35 um
 poly) added about 50 uV. The fixes, in order: tail from 40 to 60 uA with a
 60/1 um pair, Miller capacitors from 1.5 to 5 pF each without nulling resistors,
 a 3 kohm degeneration under the summing mirror, MIM decoupling on the bias
-lines, and a 0.8 MHz filter on ``ab_n``. The estimate is now 146 uV at ss_hot,
-its worst corner.
+lines, and a 0.8 MHz filter on ``ab_n``. The estimate is now 144.6 uV at
+ss_hot, its worst corner.
 
 Operating-point aids that stalled or drifted
 --------------------------------------------
@@ -68,3 +79,22 @@ barrier lowering lets it carry the quiescent current at a gate voltage that
 leaves its replica, with almost no drain voltage, close to the sink current. The sink is now 0.75/1 um (0.6 uA), and the
 floating device is an nfet driven through an inverter, which needs no pfet
 threshold between the gates.
+
+Input switch outside its resistance window
+------------------------------------------
+
+A plain bootstrapped 9.5/0.15 um switch ran from 47 ohm (ff_cold) to 140 ohm
+(ss_hot), because a MOS switch varies about three times over the corners, and
+loop_track refused the low end. The input path is now a 114 ohm wide poly
+resistor (res_high_po_5p73, body nearly half of it) in series with a
+96/0.15 um switch of 5 to 14 ohm, so the poly sets the path at 101 to 145 ohm.
+The boost capacitor grew to 2.25 pF to keep the boost ratio above 0.92. The
+flip switch, an instance of the same cell, follows.
+
+Noise summary with nan parts
+----------------------------
+
+At ff_cold ngspice wrote nan for the thermal part of an input-switch device
+that is off in hold, and the noise post script refused the whole summary. The
+script now refuses nan only in the op-amp's devices and in the total, and
+reports every other nan on its error output.

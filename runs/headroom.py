@@ -107,7 +107,10 @@ def main():
 
     devices = transistors()
     write_deck(devices)
-    text = ["| device | id (uA) | vds (mV) | vdsat (mV) | margin (mV) | verdict |",
+    text = ["Written by runs/headroom.py (make run-headroom) from operating points of the op-amp schematic",
+            "as a follower at 0.9 V with a 2 pF load. The comparator devices rest in triode or off by design.",
+            "",
+            "| device | id (uA) | vds (mV) | vdsat (mV) | margin (mV) | verdict |",
             "|---|---|---|---|---|---|"]
     total = 0
     for corner in arguments.corner or CORNERS:

@@ -86,6 +86,7 @@ def cell(value, form="{:.2f}"):
 
 
 def write(name, lines):
+    lines = [f"Written by runs/review.py ({MAKE[name]}) from simulations of the schematic.", ""] + lines
     text = "\n".join(lines) + "\n"
     (ROOT / "runs" / f"{name}.md").write_text(text)
     print(text, end="")
@@ -231,6 +232,10 @@ def coupling():
             f"| plus 10 fF from x to hold | {cell(value(coupled, 'error_mv'), '{:.3f}')} |"]
     write("coupling", rows)
 
+
+MAKE = {"noise": "make run-noise", "track_step": "make run-track_step", "stress": "make run-stress",
+        "cnm": "make run-cnm", "fold_edge": "make run-fold", "crossings": "make run-crossings",
+        "coupling": "make run-coupling"}
 
 RUNS = {"coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
 

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who had only the
+requirements and the plan. The table keeps each fault they showed, with the fix
+and the run that covers it. R1 to R12 come from the first review, S1 to S3 from
+the second. Every figure below comes from the schematic; the run that made it
+is named, and its full result is recorded under runs/. Rows of the
+specification are judged by ``signoff run signoff/rietrackhold.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run and result
+   * - R1
+     - high
+     - The pfet threshold (1.12 V at L = 0.5 um, ss, -40 C) leaves no room at
+       1.7 V for two stacked pfet diodes or for a floating class-AB control
+       with a pfet and an nfet drop between the output gates.
+     - No node is two pfet drops below vdd. pbias and pcas come from single
+       pfet diodes, pcas with a 28 um poly drop. The class-AB reference stack
+       is two nfet drops on the iref pin. The pfet half of the control is
+       replaced by a minimum-current comparator (doc/class_ab.rst). Output
+       devices are 400/0.16 um (pfet) and 120/1 um (nfet) in weak inversion.
+     - Headroom run (runs/headroom.md): no miss at tt, ss_hot, ff_cold and
+       ss_cold; quiescent current 94 to 105 uA. At ff, 1.7 V, 105 C two misses
+       stay open: the right folded cascode has 14 mV and its folding source
+       44 mV above saturation, against 50 mV. loop_hold prints the output
+       level, both gates and the quiescent current at every run.
+   * - R2
+     - high
+     - Both ends of the reset switch sit at vcm, where a plain or
+       low-threshold gate is off at ss, -40 C.
+     - The reset switch is a bootstrapped 2.5/0.15 um nfet. Its injection is
+       signal independent (about 1.0 to 1.4 mV, mean).
+     - function row: 1.08 to 1.58 mV over the corners (limit 5 mV). offset
+       row: 0.004 mV sigma over 30 samples. loop_track prints the reset switch
+       at 190 to 496 ohm. Crossings (runs/crossings.md) keep the function
+       error under 2 mV.
+   * - R3
+     - high
+     - A model fitted from static held values misses the input switch's
+       distortion.
+     - The switch is to enter the model as a tracking error with Ron(vin)
+       from a block run.
+     - Not run: the model is not built yet (signoff/pending).
+   * - R4
+     - high
+     - With Cm = 2 pF the op-amp noise alone is about 160 uV with kT/C, and a
+       .noise of x in track counts kT/C twice.
+     - Miller capacitors of 5 pF each, 60/1 um pair, 60 uA tail, degenerated
+       summing mirror, no nulling resistors, filtered bias lines. The noise
+       bench sums only the op-amp's devices in each phase and prints its three
+       terms.
+     - noise row: 144.6 uV at ss_hot, 134.4 uV at tt (kT/C 48 and 51 uV,
+       hold 104 and 95 uV, track 88 and 80 uV). Miller capacitors of 1 and
+       1.5 pF each give 350 and 251 uV at ss_hot, and the hold noise power
+       falls by 1.79 from 2 to 3 pF, against 1.50 for a pure 1/Cm law
+       (runs/noise.md).
+   * - R5
+     - medium
+     - In hold a bench that pins x leaves the op-amp open loop.
+     - loop_hold and noise set x from out through a level source and a
+       noiseless 1 Gohm resistor, and loop_hold fails when out misses its
+       level by 10 mV.
+     - phase_margin row: 67.2 to 69.5 deg over the corners, out at 0.4, 0.9
+       and 1.4 V.
+   * - R6
+     - medium
+     - A track operating point finds the boosted gates near 0.8 V, so the
+       input switch is off and the margin reads high.
+     - Each boosted gate is held by a noiseless 10 Mohm aid that a chord
+       iteration sets to the gate's transient level. A 10 Gohm aid could not
+       hold it: the gate leaks about 1 nA at 105 C. loop_track fails when the
+       input path lies outside 100 to 150 ohm.
+     - phase_margin_track row: 63.3 to 65.8 deg. Input path 101 to 145 ohm
+       over corners and levels. A 10 mV step in track at ss_hot overshoots by
+       1.2 %, below the 6.1 % that a second-order loop with the logged 63.3 deg
+       would give, so the reported margin is not optimistic
+       (runs/track_step.md). The aids carry no noise, so the 1 and 10 Gohm
+       noise comparison was not run.
+   * - R7
+     - medium
+     - A final value taken at 240 ns hides slow tails.
+     - The step bench takes the final value at the end of a 2 us hold of the
+       same input.
+     - tests/test_settling.py holds the three synthetic cases (0.55 mV with
+       tau = 26 ns and a 1 mV tail with tau = 300 ns fail, 0.45 mV passes).
+       settling row: 0.150 mV at ss_hot, both directions printed.
+   * - R8
+     - medium
+     - No p-substrate bootstrap keeps every terminal pair within vdd, and the
+       protecting cascode can see the boosted node at turn-off.
+     - The capacitor bottom is collapsed first so the gate falls to about vdd,
+       then the boost device opens and the cascoded pull-down closes; the
+       cascode source is parked at vdd while the gate is boosted.
+     - Stress run at ff, 1.9 V (runs/stress.md): 1.938 V at -40 C and
+       1.939 V at 105 C against 1.9 V. The 38 mV overshoots come from clock
+       kicks on the delay and pull-down nets and stay open.
+   * - R9
+     - medium
+     - Crossover and second pole at ff_cold leave 43 to 57 deg.
+     - Crossover near 8 MHz at tt with 10 pF of Miller capacitance in total.
+       The pole of the reset switch, the input path and Cs lies near 100 MHz
+       at ss_hot, where the track crossover is 6.8 MHz.
+     - loop_hold at ff_cold 69.5 deg and ss_cold 67.2 deg; loop_track 65.8
+       and 63.9 deg. Extracted runs and the model's .pz wait for the layout
+       and the model.
+   * - R10
+     - medium
+     - At the fold nodes the in-phase gain is near one, so C_NM does nothing.
+     - C_NM joins the pair drains, which sit 10 kohm above the fold nodes, so
+       the in-phase gain is near two. C_NM is 98 fF each.
+     - C_NM sweep (runs/cnm.md): the capacitance at x falls from 243 to 55 fF
+       at ss_hot and from 259 to 127 fF at ff_cold, and stays positive at
+       ff_cold. The settling error at ss_hot falls from 0.500 to 0.152 mV.
+       Twice the size over-compensates (-124 fF at ss_hot) and four times
+       drops the hold margin to 51 deg.
+   * - R11
+     - medium
+     - Folding sources below the tail collapse a fold node at the hold edge.
+     - Each folding source carries the tail plus 10 uA (70 uA).
+     - Fold-node run (runs/fold_edge.md): fold nodes stay above 1.24 V at
+       ss_hot and ss_cold; the thinner branch keeps 2.9 uA at ss_hot and
+       0.8 uA at ss_cold. settling row at ss_hot: 0.150 mV.
+   * - R12
+     - medium
+     - Four in-phase SFDR terms at -70 dBc sum to -58 dBc.
+     - Each term is held near -76 dBc; the tone bench prints each harmonic.
+     - sfdr row: 89.1 dB at ss_hot, worst of the four corners (98.6 dB at
+       ff_cold). The hold loop gain at 1 kHz is 76 to 80 dB over the corners
+       and the three output levels.
+   * - S1
+     - high
+     - The whole track-and-hold is never drawn, so wiring between the leaves
+       is left out. 10 fF from x to the hold wire moves the held output by
+       about 9 mV.
+     - Not built yet. The top level is to be placed and wired by a script,
+       checked and extracted as its own cell, with x kept under 3 fF from
+       every phase wire.
+     - Coupling run (runs/coupling.md): 10 fF from x to hold moves the
+       function error at tt from 1.35 to 7.68 mV, so the case holds. Listed
+       as layout-trackhold in signoff/pending.
+   * - S2
+     - high
+     - The pfet half of the floating control needs a gate below vss at ss,
+       -40 C, and a coupling capacitor does not cure it.
+     - Fixed as the case proposes: the nfet half stays, and a 1/20 copy of
+       the output pfet compared with a 0.6 uA sink drives a floating nfet
+       through an inverter, with one pfet drop at most.
+     - Fold-node run at ss_cold: the output pfet keeps at least 27 uA while
+       the output sinks through the hold edge (ss_hot 33 uA); the short dip to
+       5 uA falls at the start of track. Headroom at ss_cold passes.
+   * - S3
+     - high
+     - Cascodes at a third of gm1 do not fit 1.7 V, and the fold-node gain of
+       0.4 makes C_NM add capacitance.
+     - Already handled in the first cut: 10 kohm kit poly between each pair
+       drain and its fold node, C_NM on the drains.
+     - C_NM sweep as in R10, with a net reduction of capacitance at x at both
+       corners.

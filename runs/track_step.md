@@ -1,5 +1,7 @@
+Written by runs/review.py (make run-track_step) from simulations of the schematic.
+
 | corner | loop_track margin (deg) | damping from margin | predicted overshoot (%) | measured overshoot (%) |
 |---|---|---|---|---|
-| ss_hot | 63.9 | 0.68 | 5.6 | 0.8 |
+| ss_hot | 63.3 | 0.67 | 6.1 | 1.2 |
 
 The prediction takes the loop as second order with the worst margin that loop_track logged.
