@@ -131,7 +131,8 @@ specification are judged by ``signoff run signoff/rietrackhold.toml``.
    * - R12
      - medium
      - Four in-phase SFDR terms at -70 dBc sum to -58 dBc.
-     - Each term is held near -76 dBc; the tone bench prints each harmonic.
+     - The tone bench prints every harmonic bin. The four terms were not
+       separated; their sum is judged by the sfdr row.
      - sfdr row: 89.1 dB at ss_hot, worst of the four corners (98.6 dB at
        ff_cold). The hold loop gain at 1 kHz is 76 to 80 dB over the corners
        and the three output levels.
