@@ -18,7 +18,8 @@ replica of the output nfet (``xmn_r``), so
     V(ab_n) = Vgs(xmn_r, 10 uA) + Vgs(xmab_r, 10 uA)
 
 and with ``xmab`` at the replica's current density, ``gn`` rests at
-``Vgs(xmn_r)``. The output nfet is ten times ``xmn_r`` and rests near 100 uA.
+``Vgs(xmn_r)``. The output nfet is ten times ``xmn_r`` and rests near 100 uA
+(94 to 105 uA over the corners in the headroom run on the schematic).
 The op-amp loop forces the same current through the output pfet. The stack top
 is the iref pin itself, so ``ab_n`` needs no pfet source above it. An RC
 (100 kohm of high-resistance poly, 0.5 pF) filters the reference's noise
@@ -30,7 +31,7 @@ Why the pfet half of the control was dropped
 The 3.3 V original (Zaidi, Grout and A'ain, section 3.5) places a floating
 pfet beside the floating nfet, with its gate two pfet drops below the supply.
 On this kit the pfet_01v8 threshold is 1.12 V at L = 0.5 um and 0.93 V at
-L = 0.15 um at ss and -40 C (table from ``make char``). With the output pfet
+L = 0.15 um at ss and -40 C (one-device sweeps of the kit models, ``make char``). With the output pfet
 gate resting at 1.7 V - 0.93 V = 0.77 V, the control pfet would need its gate
 near -0.2 V. A coupling capacitor to the nfet gate does not help, because the
 control pfet's source stays on ``gp``.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first whole circuit was brought up,
-with its cause and the fix taken. Figures are from the schematic.
+with its cause and the fix taken. Every figure comes from a simulation of the
+schematic; the bench or run that made it is named in its entry.
 
 Reference stack left open
 -------------------------
@@ -17,16 +18,18 @@ Folding sources in triode
 
 With the first folding-source sizes (W = 6 um, L = 1 um, fed from a 1.2 um
 diode) the sources needed 0.43 V of overdrive against the 0.3 V that the
-cascode bias leaves them, and carried 33 uA instead of 50 uA. The pfet mirror
+cascode bias leaves them, and carried 33 uA instead of 50 uA in the follower
+operating point (``benches/blocks/opamp_dc.sp``). The pfet mirror
 was widened to an overdrive near 0.17 V.
 
 Floating class-AB nfet in triode at ss and -40 C
 ------------------------------------------------
 
 With an output pfet of 80/0.18 um and an output nfet of 20/0.5 um the two
-output gates rested 35 mV apart at ss, 1.7 V, -40 C. The floating nfet
-``xmab`` was in triode and the output quiescent current fell to 27 uA against
-193 uA at ff_cold. The output pfet is now short and wide, the output nfet
+output gates rested 35 mV apart at ss, 1.7 V, -40 C in the follower operating
+point (``benches/blocks/opamp_dc.sp``). The floating nfet ``xmab`` was in
+triode and the output quiescent current fell to 27 uA against 193 uA at
+ff_cold. The output pfet is now short and wide, the output nfet
 120/1 um (lowest nfet threshold), both in weak inversion, and ``xmab`` 96/0.5
 um. The gap is about 105 mV and the quiescent current stays between 94 and
 105 uA over the corners (``runs/headroom.md``).
@@ -45,7 +48,7 @@ for ``xmab``. The pfet is now 400/0.16 um, which gives 58 dB there and keeps
 Noise estimate above its limit
 ------------------------------
 
-The first whole-circuit noise run gave 183 uV at tt (kT/C 51 uV, op-amp in hold
+The first run of the noise bench on the whole circuit gave 183 uV at tt (kT/C 51 uV, op-amp in hold
 137 uV, in track 110 uV) against the 150 uV limit. The largest parts were the
 input pair, the summing mirror, the folding sources, the output nfet and the
 Miller nulling resistors, whose contact heads (about 680 ohm each on a 0.35 um
@@ -53,7 +56,7 @@ poly) added about 50 uV. The fixes, in order: tail from 40 to 60 uA with a
 60/1 um pair, Miller capacitors from 1.5 to 5 pF each without nulling resistors,
 a 3 kohm degeneration under the summing mirror, MIM decoupling on the bias
 lines, and a 0.8 MHz filter on ``ab_n``. The estimate is now 144.6 uV at
-ss_hot, its worst corner.
+ss_hot, its worst corner, in ``signoff run signoff/rietrackhold.toml``.
 
 Operating-point aids that stalled or drifted
 --------------------------------------------
@@ -63,9 +66,12 @@ levels with aids. A 1 GH inductor from ``out`` to ``x`` made the transient that
 precedes the operating point stop at its first step ("timestep too small") for
 outputs away from 0.9 V. The level path is now a noiseless 1 Gohm resistor.
 The 10 Gohm aids on the boosted gates left the gates up to 0.4 V below their
-transient level, because the junctions on those nodes leak. Each aid is now
-trimmed in a loop until the operating point matches the transient level within
-a few millivolts. Giving the phase sources a dc value for the operating point
+transient level at tt (loop_hold, output at 1.4 V), because those nodes leak
+about 1 nA at 105 C. The aids are now noiseless 10 Mohm resistors that a chord
+iteration sets to the transient level. While such an aid sat at 0 V during the
+transient it discharged the reset switch's boosted gate (190 to 233 ohm at
+ff_cold in loop_track), so each aid now starts at the boosted level expected
+from a 0.94 boost ratio. Giving the phase sources a dc value for the operating point
 also broke the transient at its start, because the transient then began from
 that dc state; the phase sources are now reset to their final state with
 ``alter`` after the transient.
@@ -73,8 +79,8 @@ that dc state; the phase sources are now reset to their final state with
 Minimum-current comparator close to its threshold
 -------------------------------------------------
 
-With a 1.5/1 um sink (1.2 uA) the comparator node ``s`` sat halfway at
-out = 0.4 V. There the output pfet has 1.4 V across it, and its short-channel
+With a 1.5/1 um sink (1.2 uA) the comparator node ``s`` sat at 1.17 V, halfway,
+in the loop_hold operating point at out = 0.4 V. There the output pfet has 1.4 V across it, and its short-channel
 barrier lowering lets it carry the quiescent current at a gate voltage that
 leaves its replica, with almost no drain voltage, close to the sink current. The sink is now 0.75/1 um (0.6 uA), and the
 floating device is an nfet driven through an inverter, which needs no pfet
@@ -84,17 +90,30 @@ Input switch outside its resistance window
 ------------------------------------------
 
 A plain bootstrapped 9.5/0.15 um switch ran from 47 ohm (ff_cold) to 140 ohm
-(ss_hot), because a MOS switch varies about three times over the corners, and
+(ss_hot) in ``benches/blocks/switch_ron.sp``, because a MOS switch varies about three times over the corners, and
 loop_track refused the low end. The input path is now a 114 ohm wide poly
 resistor (res_high_po_5p73, body nearly half of it) in series with a
-96/0.15 um switch of 5 to 14 ohm, so the poly sets the path at 101 to 145 ohm.
+96/0.15 um switch of 5 to 14 ohm, so the poly sets the path at 101 to 145 ohm
+in loop_track.
 The boost capacitor grew to 2.25 pF to keep the boost ratio above 0.92. The
 flip switch, an instance of the same cell, follows.
 
 Noise summary with nan parts
 ----------------------------
 
-At ff_cold ngspice wrote nan for the thermal part of an input-switch device
+At ff_cold in the noise bench ngspice wrote nan for the thermal part of an input-switch device
 that is off in hold, and the noise post script refused the whole summary. The
 script now refuses nan only in the op-amp's devices and in the total, and
 reports every other nan on its error output.
+
+Bootstrap stress above vdd
+--------------------------
+
+The first bootstrap_switch exceeded vdd by 46 to 73 mV in
+``benches/blocks/bootstrap_stress.sp``, through capacitive kicks of the clock
+edges onto the cascode source and the delayed-phase nets. Reordering the
+turn-off (the capacitor bottom collapses first, then the pull-down starts and
+the boost device opens) and small MIM decoupling on the delayed phases cut it to
+29 to 36 mV. With the 96 um switch the stress run at ff, 1.9 V
+(``make run-stress``) peaks at 1.938 V. The rest is open and stands in
+signoff/pending.

@@ -25,7 +25,7 @@ common-mode voltage and the 10 uA reference come from outside.
 
 | Cell | Contents |
 |---|---|
-| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (101 to 145 ohm over corners), boost capacitor, ordered turn-off, phase logic |
+| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (101 to 145 ohm over corners in loop_track), boost capacitor, ordered turn-off, phase logic |
 | sampling_network | Cs, bootstrapped reset switch (x to out), flip switch (a bootstrap_switch), vcm decoupling, phase logic |
 | input_stage | 60/1 um NMOS pair, 60 uA tail, 70 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) |
 | output_stage | folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 400/0.16 um pfet and 120/1 um nfet outputs, two 5 pF Miller capacitors |
