@@ -1,17 +1,19 @@
 CONFIG := signoff/rietrackhold.toml
 CORNER ?= tt
 BENCHES := tone step loop_hold loop_track offset noise power function startup
-REVIEW := noise track_step stress cnm fold crossings coupling
+REVIEW := noise track_step stress cnm fold crossings coupling mismatch tradeoff wiring
 SIM = build/signoff/rietrackhold.sim
+LEAVES := bootstrap_switch sampling_network input_stage output_stage bias_network
+PYTHON_EXE ?= python3
 
-.PHONY: main test check pending signoff char runs run-headroom $(addprefix run-,$(REVIEW)) $(BENCHES) clean
+.PHONY: main test check pending signoff layout picture char runs run-headroom $(addprefix run-,$(REVIEW)) $(BENCHES) clean
 
 # tone at the typical corner, its SFDR and a plot of the held output and its spectrum
-main:
+main: layout
 	signoff sim $(CONFIG) tone --corner tt
 	SIGNOFF_DIR=$(SIM).tone/spec/tone/tt python3 benches/post/tone.py --plot doc/tone_tt.png
 
-test: check pending signoff
+test: check pending layout signoff
 
 check:
 	python3 -m pytest -q tests
@@ -25,6 +27,16 @@ signoff:
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# each leaf is drawn by its own script into build/gds/CELL.gds, then the whole track-and-hold from them
+layout:
+	@for cell in $(LEAVES) trackhold; do \
+	    $(PYTHON_EXE) layout/$$cell.py || exit 1; \
+	done
+
+# the picture of the whole layout in the documentation
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/trackhold.gds doc/layout.png
 
 # one bench at one corner: make step CORNER=ss_hot
 $(BENCHES):

@@ -1,5 +1,4 @@
 function: held output against five dc levels
-.include cells/opamp.spice
 .include cells/trackhold.spice
 vsup vdd 0 {vdd}
 .include benches/fixture/trackhold.spice

@@ -1,5 +1,4 @@
 loop_hold: loop gain in hold by Tian's method, out at 0.4, 0.9 and 1.4 V
-.include cells/opamp.spice
 .param level=0.9 state=1
 vsup vdd 0 {vdd}
 .include benches/fixture/leaves.spice
@@ -58,8 +57,9 @@ foreach target 0.4 0.9 1.4
   end
   let out_error = abs(v(out) - $target) * 1e3
   echo "out = $&v(out) V, gp = $&v(xamp.xout.gp) V, gn = $&v(xamp.xout.gn) V, flip gate = $&v(xsample.xflip.gate) V"
-  let iq = @m.xamp.xout.xmn.msky130_fd_pr__nfet_01v8[id] * 1e6
-  echo "output quiescent current = $&iq uA, level error = $&out_error mV"
+  * the output stage's supply carries the output pfet and the 0.6 uA comparator branch
+  let iq = i(vout_supply) * 1e6
+  echo "output stage supply current = $&iq uA, level error = $&out_error mV"
   if out_error > 10
     echo "out misses its level of $target V"
     let pm_worst = -1000

@@ -1,9 +1,8 @@
 loop_track: loop gain in track by Tian's method, input at 0.4, 0.9 and 1.4 V
-.include cells/opamp.spice
 .param level=0.9 state=0
 vsup vdd 0 {vdd}
 .include benches/fixture/leaves.spice
-vsig sig 0 {level}
+vsig sig 0 dc {level} ac 0
 
 * phases start low; a phase of the other kind charges the boost capacitors, then the final state holds
 vhold ph_hold 0 pwl(0 0 10n 0 11n {vdd*(1-state)} 280n {vdd*(1-state)} 281n 0 290n 0 291n {vdd*state})
@@ -67,12 +66,20 @@ foreach target 0.4 0.9 1.4
     alter vaid_reset dc = $reset_aid
     op
   end
-  * the input path is the series poly and the switch; [resistance] leaves out the body's temperature
-  * coefficients, so the kit's tc1 and tc2 about its 30 C nominal are applied here
-  let series_temp = @r.xinput.xseries.x0.rbody[temp] - 30
-  let series_body = @r.xinput.xseries.x0.rbody[resistance] * (1 + 0.514e-3 * series_temp + 1.22e-6 * series_temp^2)
-  let ron_input = @r.xinput.xseries.x0.rhead[resistance] + series_body + 1 / @m.xinput.xmain.msky130_fd_pr__nfet_01v8[gds]
-  let ron_reset = 1 / @m.xsample.xreset.msky130_fd_pr__nfet_01v8[gds]
+  * path resistances from a 1 mhz drive of the input, whose current reaches cs through the input path
+  * and leaves x through the reset switch; the reset figure neglects the current into the pair gate
+  set op_plot = $curplot
+  alter vsig ac = 1
+  ac lin 1 1meg 1meg
+  let path_current = (v(sig) - v(vin)) / 100
+  let input_path = real((v(vin) - v(bottom)) / path_current)
+  let reset_path = real((v(x) - v(out)) / path_current)
+  set input_path = "$&input_path"
+  set reset_path = "$&reset_path"
+  alter vsig ac = 0
+  setplot $op_plot
+  let ron_input = $input_path
+  let ron_reset = $reset_path
   let aid_current = (v(aid_input) - v(xinput.gate)) / 10e6 * 1e9
   echo "level $target V: input switch $&ron_input ohm, reset switch $&ron_reset ohm, out $&v(out) V, gates $&v(xinput.gate) V and $&v(xsample.reset_gate) V, input gate aid $&aid_current nA"
   if ron_input < 100

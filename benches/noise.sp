@@ -1,5 +1,4 @@
 noise: hold output noise estimate from .noise, kT/C at 105 C plus the op-amp's own noise in hold and in track
-.include cells/opamp.spice
 .param state=1
 vsup vdd 0 {vdd}
 .include benches/fixture/leaves.spice
@@ -22,7 +21,21 @@ raid_input aid_input xinput.gate 10meg noisy=0
 vaid_reset aid_reset 0 dc {0.9 + 0.94*vdd}
 raid_reset aid_reset xsample.reset_gate 10meg noisy=0
 
+* a second sampling network with both switches open, driven at its bottom plate, so the
+* current into its held top plate gives cs as drawn
+xcs_probe cs_bottom cs_top cs_out cs_vcm cs_off cs_off vdd 0 sampling_network
+vcs_bottom cs_bottom 0 dc 0.9 ac 1
+vcs_top cs_top 0 dc 0.9
+vcs_out cs_out 0 dc 0.9
+vcs_vcm cs_vcm 0 dc 0.9
+vcs_off cs_off 0 dc 0
+
 .control
+
+* sampling capacitor at this corner
+ac lin 1 1meg 1meg
+let cs = mag(i(vcs_top)) / (2 * pi * 1e6)
+print cs > sampling_capacitor.txt
 
 * op-amp noise at out in hold
 alterparam state = 1
@@ -58,10 +71,6 @@ end
 echo "hold: flip gate $&v(xsample.xflip.gate) V against $flip_target V in the transient, out $&v(out) V"
 noise v(out) vcm_src dec 20 1k 1g 1
 print all > noise_hold.txt
-
-* sampling capacitor at this corner
-let cs = @c.xsample.xcsample.c1[capacitance]
-print cs > sampling_capacitor.txt
 
 * op-amp noise at x in track, which the reset switch samples onto cs
 alterparam state = 0

@@ -1,5 +1,4 @@
 offset: mid-scale input, one mismatch sample a run
-.include cells/opamp.spice
 .include cells/trackhold.spice
 vsup vdd 0 {vdd}
 .include benches/fixture/trackhold.spice

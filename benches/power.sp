@@ -1,5 +1,4 @@
 power: full-scale tone at 2 MS/s, supply current over four periods
-.include cells/opamp.spice
 .include cells/trackhold.spice
 vsup vdd 0 {vdd}
 .include benches/fixture/trackhold.spice

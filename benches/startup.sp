@@ -1,5 +1,4 @@
 startup: 5 us supply ramp, third sample after it
-.include cells/opamp.spice
 .include cells/trackhold.spice
 * the supply ramps from zero while the controller holds its phases low, then runs from 5 us
 vsup vdd 0 pwl(0 0 5u {vdd})

@@ -1,5 +1,4 @@
 step: input steps 0.4 V to 1.4 V and back, with a 2 us hold of each level
-.include cells/opamp.spice
 .include cells/trackhold.spice
 vsup vdd 0 {vdd}
 .include benches/fixture/trackhold.spice

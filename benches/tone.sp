@@ -1,5 +1,4 @@
 tone: 468.75 kHz, 1 Vpp, 66 samples at 2 MS/s
-.include cells/opamp.spice
 .include cells/trackhold.spice
 vsup vdd 0 {vdd}
 .include benches/fixture/trackhold.spice

@@ -9,26 +9,26 @@ xinvertp track_b track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * bottom slowly enough for the gate to follow through xboost, and track_ddd then starts the
 * gate pull-down and opens the boost device. at turn-on the pull-down opens on track_b, the
 * boost device closes on track_dd and the capacitor bottom is released last on track_ddd.
-xdelay1pb delay1_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdelay1pa delay1 track delay1_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay1na delay1 track delay1_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay1nb delay1_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay1pb delay1_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xdelay1pa delay1 track delay1_up vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdelay1na delay1 track delay1_down vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay1nb delay1_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsharp1n track_d delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsharp1p track_d delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdelay2pb delay2_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xdelay2pa delay2 track_d delay2_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2na delay2 track_d delay2_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2nb delay2_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsharp1n track_d delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsharp1p track_d delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay2pb delay2_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xdelay2pa delay2 track_d delay2_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay2na delay2 track_d delay2_down vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay2nb delay2_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsharp2n track_dd delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsharp2p track_dd delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdelay3pb delay3_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdelay3pa delay3 track_dd delay3_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsharp2n track_dd delay2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsharp2p track_dd delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdelay3pb delay3_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdelay3pa delay3 track_dd delay3_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay3na delay3 track_dd delay3_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay3nb delay3_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, holds the capacitor bottom through the turn-on charge sharing
 xcdelay3 delay3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsharp3n track_ddd delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsharp3n track_ddd delay3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsharp3p track_ddd delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsharp4n discharge track_ddd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsharp4p discharge track_ddd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -76,16 +76,5 @@ xctrack_ddd track_ddd vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccascode_source cascode_source vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcboost_up boost_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* estimated wire loads
-cw1 gate vss 8f
-cw2 boost_top vss 8f
-cw3 boost_bottom vss 6f
-cw4 boost_gate vss 2f
-cw5 bottom vss 5f
-cw6 track_b vss 2f
-cw7 cascode_source vss 3f
-cw8 source vss 5f
-cw9 boost_up vss 1f
 
 .ends bootstrap_switch

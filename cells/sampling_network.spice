@@ -1,10 +1,17 @@
 .subckt sampling_network bottom x out vcm track_early hold vdd vss
 
 * sampling capacitor, top plate on x
-xcsample x bottom sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 $ 2.0 pF
+* four equal units, 2.0 pF in all, since the generator draws at most 30 um a side
+xcsample1 x bottom sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+xcsample2 x bottom sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+xcsample3 x bottom sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
+xcsample4 x bottom sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73
 
-* vcm decoupling
-xcdecouple vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
+* vcm decoupling, four equal units, 4 pF in all
+xcdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xcdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xcdecouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xcdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * flip switch
 xflip out bottom hold vdd vss bootstrap_switch $ same cell as the input switch, 148 ohm at ss_hot
@@ -25,7 +32,7 @@ xreset_sharp1n reset_d reset_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 xreset_sharp1p reset_d reset_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_delay2p reset_delay2 reset_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xreset_delay2n reset_delay2 reset_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcreset_delay2 reset_delay2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xcreset_delay2 reset_delay2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xreset_sharp2n reset_dd reset_delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_sharp2p reset_dd reset_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_delay3pa reset_delay3_up reset_dd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -53,7 +60,7 @@ xreset_follow reset_reference reset_gate reset_bottom vss sky130_fd_pr__nfet_01v
 xreset_boostup reset_boost_gate reset_dd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_boostdn reset_boost_gate reset_dd reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_boosthold reset_boost_gate reset_gate reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so reset_boostup can open the boost device
-xcreset_compensate reset_gate reset_dd sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ cancels the kick of the opening boost device
+xcreset_compensate reset_gate reset_dd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ cancels the kick of the opening boost device
 
 * reset gate pull-down
 xreset_cascode reset_gate vdd reset_cascode vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,16 +68,5 @@ xreset_park1 reset_cascode reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xreset_park2 reset_cascode reset_discharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_pull1 reset_cascode reset_discharge reset_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xreset_pull2 reset_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* estimated wire loads
-cw1 x vss 5f
-cw2 bottom vss 5f
-cw3 out vss 5f
-cw4 reset_gate vss 2f
-cw5 reset_top vss 3f
-cw6 reset_bottom vss 2f
-cw7 reset_b vss 1f
-cw8 reset_cascode vss 4f
-cw9 reset_discharge vss 2f
 
 .ends sampling_network

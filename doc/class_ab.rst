@@ -5,8 +5,10 @@ The hold buffer's output stage is a floating class-AB stage driven from the
 folded-cascode summing circuit. The output pfet (``xmp``) is driven at its gate
 ``gp`` by the output branch of the summing circuit. The output nfet (``xmn``)
 is driven at ``gn``, which is joined to ``gp`` by the floating nfet ``xmab``.
-Both gates move in phase. Two Miller capacitors (``xcm1``, ``xcm2``, 2.5 pF
-each) run from the output to the two gates.
+Both gates move in phase. Two Miller capacitors of 5 pF each run from the
+output to the two gates, ``xcm1a`` to ``xcm1d`` on ``gp`` and ``xcm2a`` to
+``xcm2d`` on ``gn``. Each is four 25 x 25 um MIM units, because the kit's
+generator draws no side above 30 um.
 
 Quiescent current
 -----------------
@@ -18,12 +20,14 @@ replica of the output nfet (``xmn_r``), so
     V(ab_n) = Vgs(xmn_r, 10 uA) + Vgs(xmab_r, 10 uA)
 
 and with ``xmab`` at the replica's current density, ``gn`` rests at
-``Vgs(xmn_r)``. The output nfet is ten times ``xmn_r`` and rests near 100 uA
-(94 to 105 uA over the corners in the headroom run on the schematic).
+``Vgs(xmn_r)``. The output nfet is fifteen times ``xmn_r`` and rests near
+140 uA (129 to 143 uA over the corners and at ff, 1.7 V, 105 C in the
+headroom run on the schematic).
 The op-amp loop forces the same current through the output pfet. The stack top
 is the iref pin itself, so ``ab_n`` needs no pfet source above it. An RC
-(100 kohm of high-resistance poly, 0.5 pF) filters the reference's noise
-before it reaches ``xmab``.
+(``xr_ab``, 92 um of 0.35 um high-resistance poly, about 85 kohm, and ``xc_ab``,
+about 2 pF) filters the reference's noise before it reaches ``xmab``. Its
+corner lies near 0.9 MHz.
 
 Why the pfet half of the control was dropped
 --------------------------------------------
@@ -40,13 +44,13 @@ The control therefore keeps only its nfet half. Its function for the pfet, a
 minimum current while the output sinks hard, is kept by a comparator with one
 pfet drop:
 
-* ``xmps`` is a 1/20 copy of the output pfet and feeds node ``s``.
+* ``xmps`` is a 1/27 copy of the output pfet and feeds node ``s``.
 * ``xmmin`` sinks 0.6 uA (a 0.75/1 um copy of the 12/1 um reference) from ``s``.
 * an inverter turns ``s`` into ``s_b``.
 * ``xmx`` is an nfet from ``gp`` to ``gn`` with its gate on ``s_b``.
 
 At rest the copy wins, ``s`` sits near vdd and ``s_b`` near vss, so ``xmx`` is
-off. When the output pfet falls below about 12 uA, ``s`` drops, ``s_b`` rises
+off. When the output pfet falls below about 16 uA, ``s`` drops, ``s_b`` rises
 and ``xmx`` passes the summing circuit's current from ``gp`` to ``gn``. The
 output nfet then takes the drive instead of ``gp`` rising further. The only
 pfet gate-source drop in the loop is the inverter's, between vdd and ``s``.
@@ -58,19 +62,22 @@ Headroom
 
 The two gates rest one output pfet drop below vdd and one output nfet drop
 above vss. Their gap must carry ``xmab`` in saturation at ss, 1.7 V and
--40 C. The output pfet is short (L = 0.16 um) and wide (400 um), and the output
-nfet is long (L = 1 um, the lowest nfet threshold) and wide (120 um), so both
-run in weak inversion and the gap is about 105 mV there. ``xmab`` is 96 um
-wide so that its saturation voltage stays near 50 mV.
+-40 C. The output pfet is short (L = 0.16 um) and wide (550 um), and the output
+nfet is long (L = 1 um, the lowest nfet threshold) and wide (180 um), so both
+run in weak inversion and the gap is about 110 mV there. ``xmab`` is 96 um
+wide so that its saturation voltage stays near 50 mV, and it keeps 61 mV of
+margin at ss and -40 C.
 
 The pfet length is a compromise. At L = 0.15 um the gap at ss and -40 C is
 largest, but at ff, 1.7 V and 105 C the pfet gate rises to 1.44 V with the
 output at 0.4 V, the right folded cascode leaves saturation and the hold loop
 gain falls to 39 dB. At L = 0.17 um the cascode is safe there, but the gap at
-ss and -40 C leaves ``xmab`` 16 mV above saturation. L = 0.16 um keeps 58 mV at
-ss and -40 C and 58 dB of hold loop gain (output at 0.4 V) at ff, 1.7 V, 105 C, where the cascode
-still stays 14 mV above saturation at 0.9 V against the 50 mV margin asked of every
-device.
+ss and -40 C leaves ``xmab`` 16 mV above saturation. At L = 0.16 um the
+remaining room at ff, 1.7 V and 105 C is shared by the folding source and the
+folded cascode, which is why the cascode is 96 um wide (low saturation
+voltage) and the pcas drop is 25.5 um of poly. There the right folded cascode
+keeps 55 mV and its folding source 53 mV above saturation with the output at
+0.9 V.
 
 The headroom run (``make run-headroom``, results in ``runs/headroom.md``)
 checks every op-amp device at the four corners and at ff, 1.7 V, 105 C. All

@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by readers who had only the
-requirements and the plan. The table keeps each fault they showed, with the fix
-and the run that covers it. R1 to R12 come from the first review, S1 to S3 from
-the second. Every figure below comes from the schematic; the run that made it
-is named, and its full result is recorded under runs/. Rows of the
-specification are judged by ``signoff run signoff/rietrackhold.toml``.
+requirements and the plan, and the first cut was reviewed again before the
+layout. The table keeps each fault they showed, with the fix and the run that
+covers it. R1 to R12 come from the first review, S1 to S3 from the second and
+V1 to V8 from the review of the first cut. Each figure names the run that made
+it and says whether it comes from the schematic or from the extracted layout;
+full results are recorded under runs/. Rows of the specification are judged
+by ``signoff run`` on ``signoff/rietrackhold.toml`` (every leaf simulated from
+its extracted layout) and ``signoff/trackhold.toml`` (the whole track-and-hold
+extracted flat).
 
 .. list-table::
    :header-rows: 1
@@ -27,11 +31,10 @@ specification are judged by ``signoff run signoff/rietrackhold.toml``.
        is two nfet drops on the iref pin. The pfet half of the control is
        replaced by a minimum-current comparator (doc/class_ab.rst). Output
        devices are 400/0.16 um (pfet) and 120/1 um (nfet) in weak inversion.
-     - Headroom run (runs/headroom.md): no miss at tt, ss_hot, ff_cold and
-       ss_cold; quiescent current 94 to 105 uA. At ff, 1.7 V, 105 C two misses
-       stay open: the right folded cascode has 14 mV and its folding source
-       44 mV above saturation, against 50 mV. loop_hold prints the output
-       level, both gates and the quiescent current at every run.
+     - Headroom run (runs/headroom.md, schematic): no miss at tt, ss_hot,
+       ff_cold, ss_cold and ff, 1.7 V, 105 C; output quiescent current 129 to
+       143 uA. loop_hold prints the output level, both gates and the output
+       stage's supply current at every run.
    * - R2
      - high
      - Both ends of the reset switch sit at vcm, where a plain or
@@ -57,11 +60,11 @@ specification are judged by ``signoff run signoff/rietrackhold.toml``.
        summing mirror, no nulling resistors, filtered bias lines. The noise
        bench sums only the op-amp's devices in each phase and prints its three
        terms.
-     - noise row: 144.6 uV at ss_hot, 134.4 uV at tt (kT/C 48 and 51 uV,
-       hold 104 and 95 uV, track 88 and 80 uV). Miller capacitors of 1 and
-       1.5 pF each give 350 and 251 uV at ss_hot, and the hold noise power
-       falls by 1.79 from 2 to 3 pF, against 1.50 for a pure 1/Cm law
-       (runs/noise.md).
+     - noise row (extracted leaves): 133.6 uV at ss_hot, the worst corner,
+       108.4 uV at ff_cold. The Miller sweep of runs/noise.md (schematic, as
+       recorded with the first cut) found 350 and 251 uV at ss_hot for 1 and
+       1.5 pF each, and a hold noise power ratio of 1.79 from 2 to 3 pF
+       against 1.50 for a pure 1/Cm law.
    * - R5
      - medium
      - In hold a bench that pins x leaves the op-amp open loop.
@@ -141,12 +144,15 @@ specification are judged by ``signoff run signoff/rietrackhold.toml``.
      - The whole track-and-hold is never drawn, so wiring between the leaves
        is left out. 10 fF from x to the hold wire moves the held output by
        about 9 mV.
-     - Not built yet. The top level is to be placed and wired by a script,
-       checked and extracted as its own cell, with x kept under 3 fF from
-       every phase wire.
-     - Coupling run (runs/coupling.md): 10 fF from x to hold moves the
-       function error at tt from 1.35 to 7.68 mV, so the case holds. Listed
-       as layout-trackhold in signoff/pending.
+     - The top level is placed and wired by layout/trackhold.py to the
+       floorplan: x crosses a 10 um channel straight to the pair, the phases
+       rise from the bottom edge in other channels, and out returns along the
+       top edge.
+     - Coupling run (runs/coupling.md, schematic): 10 fF from x to hold moves
+       the function error at tt from 1.35 to 7.68 mV. Wiring run
+       (runs/wiring.md, extracted): x couples 0.06 fF to track_early and
+       nothing to track and hold. The planted layout fault (hold across the
+       sampling capacitor, 24 fF) is caught by function_typical_extracted.
    * - S2
      - high
      - The pfet half of the floating control needs a gate below vss at ss,
@@ -165,3 +171,68 @@ specification are judged by ``signoff run signoff/rietrackhold.toml``.
        drain and its fold node, C_NM on the drains.
      - C_NM sweep as in R10, with a net reduction of capacitance at x at both
        corners.
+   * - V1
+     - high
+     - Nothing is drawn, so no extracted row is judged.
+     - Every leaf is drawn by its own klayout.db script from the kit's Magic
+       generators, and layout/trackhold.py places and wires them. Each leaf
+       has a configuration of kind analog with one row of its own, and the
+       models configuration simulates every leaf from its extraction.
+     - DRC (KLayout and Magic), LVS and C extraction pass for the five leaves
+       and the whole track-and-hold. signoff/trackhold.toml, extracted flat:
+       SFDR, settling and function rows met (README). Wiring run
+       (runs/wiring.md): x under 0.1 fF to every phase net, but the wiring
+       budgets on x, fold_a, fold_b, gp, gn, d1 and d2 are missed, largely
+       through Magic counting metal 4 over metal 3 across each MIM plate;
+       listed as review-wiring in signoff/pending.
+   * - V2
+     - high
+     - Noise at ss_hot 144.6 uV, 3.6 % under the limit.
+     - 90/1 um pair for flicker noise, 4 pF on pcas and ncas, output stage at
+       about 140 uA, whose higher second pole lowers the noise peaking.
+     - noise row (extracted leaves): 133.6 uV at ss_hot and 108.4 to 133.6 uV
+       over the corners, at least 10 % under the limit.
+   * - V3
+     - medium
+     - At ff, 1.7 V, 105 C the right folded cascode keeps 14 mV and its
+       folding source 44 mV.
+     - Cascodes 96/0.5 um with a 24/0.5 um bias diode, folding sources at
+       91/1 um, pcas drop 25.5 um of poly.
+     - Headroom run (runs/headroom.md, schematic): 53 mV (folding source),
+       55 mV (cascode) and 54 mV (mirror) at ff, 1.7 V, 105 C; no miss at the
+       four corners.
+   * - V4
+     - medium
+     - Stress peaks 1.94 V at ff, 1.9 V, and the reset switch's boost device
+       opens together with the pull-down.
+     - See the stress entry in signoff/pending and runs/stress.md.
+     - Stress run (make run-stress, schematic).
+   * - V5
+     - medium
+     - Two MIM capacitors in sampling_network are under the 2 um minimum.
+     - Both grew to 2 x 2 um; the reset gate's fall moved by under 0.03 ns.
+     - DRC of sampling_network passes; function and startup rows met at every
+       corner with the leaves extracted (1.41 and 1.24 mV worst).
+   * - V6
+     - low
+     - The read instant of 240 ns is stated nowhere, and SFDR depends on it.
+     - Belongs to the datasheet, which is not written yet.
+     - Not run; listed under datasheet in signoff/pending.
+   * - V7
+     - low
+     - doc/class_ab.rst gives 2.5 pF Miller capacitors and a 0.5 pF filter.
+     - The document follows the cell: four 25 um units a side, about 85 kohm
+       and 2 pF on ab_n, the headroom figures of the headroom run.
+     - Reading.
+   * - V8
+     - high
+     - The step at ss_hot is slew limited at about 6 V/us and settles 15 ns
+       inside the 180 ns instant.
+     - Tail 70 uA with folding sources of 80 uA and a 150 uA output stage;
+       the step bench prints the settling time to 0.5 mV and the slew rate in
+       both directions. The tail of the step came from pcas and ncas kicked
+       by the cascode gates, and their decoupling grew to 4 pF each.
+     - step bench (extracted leaves): settling to 0.5 mV in 147 and 129 ns at
+       ss_hot, 126 and 132 ns at ss_cold; slew 5.35 and 5.65 V/us at ss_hot.
+       10 V/us was not reached in three recorded attempts (runs/tradeoff.md,
+       schematic), each of which cost noise or margin; listed as review-slew.

@@ -117,3 +117,87 @@ the boost device opens) and small MIM decoupling on the delayed phases cut it to
 29 to 36 mV. With the 96 um switch the stress run at ff, 1.9 V
 (``make run-stress``) peaks at 1.938 V. The rest is open and stands in
 signoff/pending.
+
+Folded cascode at the edge of saturation at ff, 1.7 V, 105 C
+------------------------------------------------------------
+
+In the headroom run (``make run-headroom``) the right folded cascode ``xmc2``
+sat 14 mV and its folding source ``xmf2`` 44 mV above saturation at ff, 1.7 V
+and 105 C, against 50 mV. The output pfet's low threshold there leaves only
+about 0.4 V between vdd and ``gp`` for both devices. The cascodes and their
+bias diode ``xmpc_r`` were doubled in width (96/0.5 um and 24/0.5 um), which
+lowers the cascode's saturation voltage by about 30 mV at the same gate
+level, the folding sources grew to the same current density at 91/1 um with
+their reference diode, and the pcas resistor was shortened to 25.5 um so that
+the two devices share the room. Both now keep at least 50 mV.
+
+Slow tail after the hold step
+-----------------------------
+
+The step at ss_hot showed a tail of about 0.1 mV at 180 ns that decayed with
+about 150 ns (``benches/step.sp`` with ``pcas`` and ``ncas`` written out). The
+gates of the folded cascodes and of the mirror cascodes kick ``pcas`` and
+``ncas`` by 3 to 5 mV at every hold step, and those lines recover through
+their diodes and poly resistors. Their decoupling grew from 1 pF to 4 pF each,
+which halved the settling error at 180 ns and took 1 uV off the noise
+estimate.
+
+Slew rate of 10 V/us not reached
+--------------------------------
+
+The step at ss_hot slews at about 5 V/us. The output noise in hold is set by
+kT over the Miller capacitance, so the slew rate can only rise with the tail
+current, and every variant that raised it cost noise or margin
+(``make run-tradeoff``, ``runs/tradeoff.md``). A tail of 80 uA gave 6.3 to
+6.8 V/us but 144 uV and 57.5 degrees in track, because the crossover moves
+toward the summing mirror's pole and the noise peaks. With 6 pF Miller
+capacitors as well the noise came back to 136 uV and the slew fell to 5.3 to
+5.7 V/us. A doubled first stage slewed at 7.2 to 9.3 V/us but kept only 30
+degrees in track and never settled. The design keeps 70 uA of tail with a
+150 uA output stage, which settles to 0.5 mV in 134 and 138 ns at ss_hot on
+the schematic. The 10 V/us figure stays open in signoff/pending.
+
+Miller capacitors larger once extracted
+---------------------------------------
+
+With the output stage drawn, the settling error at ss_hot rose from 0.104 to
+0.228 mV (``signoff sim signoff/rietrackhold.toml step``). Magic's extraction
+counts metal 4 over metal 3 across each MIM top plate (about 84 aF/um2), which
+the capacitor model already holds, so every drawn MIM gains about 5 percent
+(239 fF on each 5 pF Miller capacitor, 95 fF on Cs). The output stage now runs
+at about 140 uA and the tail at 70 uA, which brings the error at ss_hot to
+0.11 mV with every leaf drawn.
+
+Benches that named devices
+--------------------------
+
+Once the leaves were simulated from their extracted layouts, the devices were
+renumbered and every bench that read a device by name failed: the noise bench
+read Cs from its instance, loop_hold read the output nfet's current and
+loop_track read the switch resistances. The noise bench now measures Cs in a
+second sampling network with its switches open, loop_hold reads the output
+stage's current on its own supply branch, and loop_track takes the input and
+reset switch resistances from a 1 MHz drive of the input.
+
+Delay chains slowed by their wiring
+-----------------------------------
+
+With the switch leaves drawn, SFDR at ss_hot fell from 91.0 to 78.8 dB. The
+wiring adds 10 to 35 fF to each delay-chain net, so at ss_cold the switches
+opened 4.5 ns after their phase instead of 2.3 ns and closed after 3.4 ns
+instead of 1.6 ns, and the flip switch's slower turn-on cost the held tone.
+The 15 transistors of the three delay stages were doubled in width, which
+brings the delays back near their schematic values and SFDR at ss_hot to
+86.4 dB with every leaf drawn (``signoff sim signoff/rietrackhold.toml tone
+--corner ss_hot``).
+
+Layout slips found by the checks
+--------------------------------
+
+The generated guard rings with metal on all four sides failed DRC at their
+corners, so the rings carry metal on top and bottom only. Dummy fingers of the
+input pair that shared the end drain diffusion were counted by LVS as extra
+nfets, so the dummies sit on their own diffusion. A tail split into 13 fingers
+left one drain stripe off its rail (LVS), so it is 14 fingers of 6.5 um. In
+the top level two wires meeting at a corner left a 0.2 um notch in metal 3
+(KLayout m3.1), so every wire now ends square by half its width.

@@ -17,11 +17,11 @@ COMPARATOR = {"xout.xmps", "xout.xmmin", "xout.xminvp", "xout.xminvn", "xout.xmx
 
 # design currents in uA, the tolerance of each, and the devices that carry them
 BRANCHES = [
-    ("tail", 60, 0.10, ["xin.xmtail"]),
-    ("folding sources", 70, 0.10, ["xin.xmf1", "xin.xmf2"]),
-    ("summing branches", 40, 0.10, ["xout.xmc1", "xout.xmc2"]),
+    ("tail", 70, 0.10, ["xin.xmtail"]),
+    ("folding sources", 80, 0.10, ["xin.xmf1", "xin.xmf2"]),
+    ("summing branches", 45, 0.10, ["xout.xmc1", "xout.xmc2"]),
     ("bias branches", 10, 0.10, ["xbias.xmsink_p", "xbias.xmsink_pc", "xbias.xmsrc_nc", "xbias.xmn_r"]),
-    ("output quiescent", 100, 0.30, ["xout.xmn"]),
+    ("output quiescent", 140, 0.30, ["xout.xmn"]),
 ]
 
 HEADER = """headroom: op-amp operating point as a follower at 0.9 V with the hold load

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "runs"
 CONFIG = "runs/runs.toml"
+EXTRACTED = "runs/extracted.toml"
 WORKERS = 6
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 
@@ -67,6 +68,17 @@ def variant(tag, edits):
     return str(path.relative_to(ROOT))
 
 
+def miller(side):
+    return ("output_stage.spice", r"^(xcm[12][a-d] \S+ out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+", rf"\1 w={side} l={side}")
+
+
+def resize(cell, instance, width, length):
+    # a transistor's width and length, with junctions drawn 0.29 um deep as in the cells
+    area, perimeter = 0.29 * width, 2 * width + 0.58
+    return (f"{cell}.spice", rf"^({instance} .*sky130_fd_pr__[np]fet_01v8) w=\S+ l=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+",
+            rf"\1 w={width:g} l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
 def parallel(jobs):
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = [pool.submit(simulate, *job) for job in jobs]
@@ -86,7 +98,10 @@ def cell(value, form="{:.2f}"):
 
 
 def write(name, lines):
-    lines = [f"Written by runs/review.py ({MAKE[name]}) from simulations of the schematic.", ""] + lines
+    source = {"wiring": "Magic's extraction of the drawn track-and-hold",
+              "crossings": "simulations with every leaf extracted from its layout",
+              "mismatch": "simulations with every leaf extracted from its layout"}.get(name, "simulations of the schematic")
+    lines = [f"Written by runs/review.py ({MAKE[name]}) from {source}.", ""] + lines
     text = "\n".join(lines) + "\n"
     (ROOT / "runs" / f"{name}.md").write_text(text)
     print(text, end="")
@@ -103,11 +118,11 @@ def noise():
             continue
         rows.append(f"| design, cm 5 pF each | {corner} | {values['ktc_uv']:.1f} | {values['opamp_hold_uv']:.1f} | "
                     f"{values['opamp_track_uv']:.1f} | {values['noise_uv']:.1f} |")
-    sizes = {"cm 1 pF each": 22.36, "cm 1.5 pF each": 27.39, "cm 5 pF each": 50}
+    # each miller capacitor is four equal units
+    sizes = {"cm 1 pF each": 11.18, "cm 1.5 pF each": 13.69, "cm 5 pF each": 25}
     jobs = []
     for label, side in sizes.items():
-        edits = [("output_stage.spice", r"^(xcm[12] \S+ out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+",
-                  rf"\1 w={side} l={side}")]
+        edits = [miller(side)]
         jobs.append((variant(label.replace(" ", "_").replace(".", "p"), edits), "noise", "ss_hot", label))
     results = parallel(jobs)
     hold = {}
@@ -213,7 +228,7 @@ def crossings():
     corners = ["ss_cold", "ff_hot_low", "ff_slow_passives", "ss_fast_passives"]
     benches = {"function": "error_mv", "loop_hold": "pm_deg", "loop_track": "pm_deg", "step": "settle_error_mv",
                "switch_ron": "ron_max_ohm", "injection": "inject_mv_max"}
-    jobs = [(CONFIG, bench, corner, "cross") for corner in corners for bench in benches]
+    jobs = [(EXTRACTED, bench, corner, "cross") for corner in corners for bench in benches]
     results = iter(parallel(jobs))
     rows = ["| corner | " + " | ".join(f"{bench}.{name}" for bench, name in benches.items()) + " |",
             "|---" * (len(benches) + 1) + "|"]
@@ -233,11 +248,109 @@ def coupling():
     write("coupling", rows)
 
 
+def wiring():
+    # extracted capacitance of the drawn track-and-hold against the layout budgets
+    result = subprocess.run(["signoff", "extract", "signoff/trackhold.toml", "trackhold"], cwd=ROOT,
+                            capture_output=True, text=True)
+    netlist = ROOT / "build" / "extracted" / "trackhold.spice"
+    if result.returncode != 0 or not netlist.exists():
+        raise RunFailed(f"extraction failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    pairs = {}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c"):
+            pairs[tuple(sorted(words[1:3]))] = pairs.get(tuple(sorted(words[1:3])), 0.0) + float(words[3]) * 1e15
+    if not pairs:
+        raise RunFailed("the extracted netlist holds no capacitor")
+
+    def between(first, second):
+        return pairs.get(tuple(sorted((first, second))), 0.0)
+
+    def total(net):
+        return sum(value for ends, value in pairs.items() if net in ends)
+
+    rows = ["| net | to | extracted (fF) | budget (fF) | verdict |", "|---|---|---|---|---|"]
+    for phase in ("track", "track_early", "hold"):
+        found = between("x", phase)
+        rows.append(f"| x | {phase} | {found:.3f} | 3 | {'met' if found <= 3 else 'MISSED'} |")
+    budgets = {"x": 60, "fold_a": 20, "fold_b": 20, "xout_gp": 20, "xout_gn": 20, "xin_d1": 20, "xin_d2": 20}
+    for net, budget in budgets.items():
+        found = total(net)
+        rows.append(f"| {net} | all wiring | {found:.1f} | {budget} | {'met' if found <= budget else 'MISSED'} |")
+    rows += ["", "The largest parts of the wiring on x:", "",
+             "| other end | extracted (fF) |", "|---|---|"]
+    for ends, value in sorted(((ends, value) for ends, value in pairs.items() if "x" in ends), key=lambda item: -item[1])[:8]:
+        rows.append(f"| {ends[0] if ends[1] == 'x' else ends[1]} | {value:.2f} |")
+    rows += ["", "From Magic's C-only extraction of the drawn whole track-and-hold (signoff extract), flat net names."]
+    write("wiring", rows)
+
+
+def tradeoff():
+    # slew rate and noise pull the first stage in opposite directions; each variant moves one lever
+    faster = [resize("input_stage", "xmtail", 104, 1), resize("input_stage", "xmf[12]", 103, 1)]
+    variants = {
+        "as drawn": [],
+        "tail 80 uA, folding sources 90 uA": faster,
+        "tail 80 uA, folding 90 uA, mirror 14/1": faster + [resize("output_stage", "xmm[12]", 14, 1)],
+        "tail 80 uA, folding 90 uA, miller 6 pF each": faster + [miller(27.39)],
+        "first stage doubled, drain resistors halved": [
+            resize("input_stage", "xmtail", 156, 1), resize("input_stage", "xm[12]", 180, 1),
+            resize("input_stage", "xmf[12]", 149, 1),
+            ("input_stage.spice", r"(sky130_fd_pr__res_high_po_0p35) l=6.4", r"\1 l=3.2")],
+        "miller 5.5 pF each": [miller(26.22)],
+    }
+    benches = ("step", "noise", "loop_hold", "loop_track")
+    configs = {label: variant("tradeoff_" + re.sub(r"\W+", "_", label), edits) for label, edits in variants.items()}
+    results = iter(parallel([(configs[label], bench, "ss_hot", "tradeoff_" + re.sub(r"\W+", "_", label))
+                             for label in variants for bench in benches]))
+    rows = ["| variant | slew up/down (V/us) | settling time up/down (ns) | error at 180 ns (mV) | noise (uV) | "
+            "hold / track margin (deg) |", "|---|---|---|---|---|---|"]
+    for label in variants:
+        step, noise_values, hold, track = (next(results) for _ in benches)
+        rows.append(f"| {label} | {cell(value(step, 'slew_up_v_per_us'))} / {cell(value(step, 'slew_down_v_per_us'))} | "
+                    f"{cell(value(step, 'settle_up_time_ns'), '{:.0f}')} / {cell(value(step, 'settle_down_time_ns'), '{:.0f}')} | "
+                    f"{cell(value(step, 'settle_error_mv'), '{:.3f}')} | {cell(value(noise_values, 'noise_uv'), '{:.1f}')} | "
+                    f"{cell(value(hold, 'pm_deg'), '{:.1f}')} / {cell(value(track, 'pm_deg'), '{:.1f}')} |")
+    rows += ["", "All at ss_hot, on the schematic without wiring. A dash is a step that was still outside 0.5 mV at the read instant."]
+    write("tradeoff", rows)
+
+
+def mismatch():
+    # the function bench over the offset row's 30 seeds; injection depends on the input, so the
+    # mid-scale offset row alone does not show the spread at the ends of the range
+    corners = ["ss_hot", "ff_cold"]
+    levels = {3: 0.4, 7: 0.9, 11: 1.4}
+    out = BUILD / "out" / "mismatch"
+    command = ["signoff", "sim", "runs/mismatch.toml", "function", "--corner", ",".join(corners),
+               "--samples", "30", "-j", str(WORKERS), "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunFailed(f"mismatch run failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    rows = ["| corner | input (V) | samples | mean error (mV) | sigma (mV) | worst (mV) |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        folders = sorted((out / "spec" / "function").glob(f"{corner}_sample_*"))
+        if len(folders) != 30:
+            raise RunFailed(f"mismatch at {corner}: {len(folders)} sample folders, not 30")
+        values = [figures(folder) for folder in folders]
+        for edge, level in levels.items():
+            name = f"edge_{edge}_error_mv"
+            errors = [found[name] for found in values if name in found]
+            if len(errors) != len(folders):
+                raise RunFailed(f"mismatch at {corner}: {name} missing in {len(folders) - len(errors)} samples")
+            mean = sum(errors) / len(errors)
+            sigma = math.sqrt(sum((error - mean) ** 2 for error in errors) / (len(errors) - 1))
+            worst_error = max(errors, key=abs)
+            rows.append(f"| {corner} | {level:.1f} | {len(errors)} | {mean:.3f} | {sigma:.3f} | {worst_error:.3f} |")
+    rows += ["", "The error is the held output at the read instant minus the input at the sampling instant."]
+    write("mismatch", rows)
+
+
 MAKE = {"noise": "make run-noise", "track_step": "make run-track_step", "stress": "make run-stress",
         "cnm": "make run-cnm", "fold_edge": "make run-fold", "crossings": "make run-crossings",
-        "coupling": "make run-coupling"}
+        "coupling": "make run-coupling", "mismatch": "make run-mismatch",
+        "tradeoff": "make run-tradeoff", "wiring": "make run-wiring"}
 
-RUNS = {"coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
+RUNS = {"wiring": wiring, "tradeoff": tradeoff, "mismatch": mismatch, "coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
 
 
 def main():

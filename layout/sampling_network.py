@@ -1,0 +1,407 @@
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import magic
+
+CELL = "sampling_network"
+FLIP = "bootstrap_switch"
+SCHEMATIC = f"cells/{CELL}.spice"
+OUTPUT = f"build/gds/{CELL}.gds"
+ABSTRACT = f"build/lef/{CELL}.lef"
+WORK = f"build/layout/{CELL}"
+
+# the flip switch ports continue on the tracks that its own cell ends them on
+FLIP_NETS = {"vss": "vss", "vdd": "vdd", "track": "hold", "vin": "out", "bottom": "bottom"}
+LEFT_PORTS = ["vss", "vdd", "hold", "out", "bottom"]
+RIGHT_PORTS = ["x", "vcm", "track_early"]
+
+ROTATED = {"xreference"}
+
+# the reset phase logic sits above the channel at the left and the reset switch with its
+# boost and pull-down below it at the right, so that their stubs never meet
+LOGIC = [
+    "xreset_invertn", "xreset_invertp",
+    "xreset_delay1p", "xreset_delay1n", "xreset_sharp1n", "xreset_sharp1p",
+    "xreset_delay2p", "xreset_delay2n", "xreset_sharp2n", "xreset_sharp2p",
+    "xreset_delay3pa", "xreset_delay3pb", "xreset_delay3nb", "xreset_delay3na",
+    "xreset_sharp3n", "xreset_sharp3p",
+]
+SWITCH = [
+    "xreset_park1", "xreset_park2", "xreset_pull1", "xreset_pull2",
+    "xreference", "xreset_bottom", "xreset_bottomhold", "xreset_boostup", "xreset_boostdn",
+    "xreset_boosthold", "xreset_follow", "xreset_charge", "xreset_boost", "xreset_cascode",
+    "xreset",
+]
+# delay and reference capacitors over the logic; the rest right-aligned over the switch,
+# the sampling capacitor last so that x leaves on the right edge
+CAPACITORS_LOGIC = ["xcreset_delay1", "xcreset_delay2", "xcreset_delay3", "xcreference"]
+CAPACITORS_TOP = [
+    "xcreset_compensate", "xcreset_boost",
+    "xcsample1", "xcsample2", "xcsample3", "xcsample4",
+]
+# vcm decoupling below the logic
+CAPACITORS_BOTTOM = ["xcdecouple1", "xcdecouple2", "xcdecouple3", "xcdecouple4"]
+
+GRID = 0.005
+GAP = 1.7
+SPACE = 0.5
+TRACK = 0.4
+STUB = 0.2
+# the tracks that the flip switch continues keep its widths
+WIDE = {"out": 1.5, "bottom": 1.5}
+SPACING = {"m2": 0.14, "m4": 0.3}
+
+LAYER = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "m3_label": (70, 5), "m3_pin": (70, 16),
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def read_schematic(path):
+    devices = {}
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        parameters = dict(word.split("=") for word in words if "=" in word)
+        names = [word for word in words if "=" not in word]
+        devices[names[0]] = (names[1:-1], names[-1], parameters)
+    return devices
+
+
+def generator_of(name, model, parameters):
+    kind = model.replace("sky130_fd_pr__", "")
+    if kind in ("nfet_01v8", "pfet_01v8"):
+        return model, {
+            "w": parameters["w"], "l": parameters["l"],
+            "nf": 1, "m": 1, "guard": 1, "topc": 1, "botc": 0, "viagb": 100}
+    if kind == "cap_mim_m3_1":
+        return model, {"w": parameters["w"], "l": parameters["l"]}
+    if kind == "res_high_po" and float(parameters["w"]) == 0.35:
+        # drawn turned a quarter, so the guard contacts on its left side end up below
+        return "sky130_fd_pr__res_high_po_0p35", {"l": parameters["l"], "viagl": 100}
+    raise ValueError(f"no generator for {name} ({model})")
+
+
+class Drawing:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.index = {key: layout.layer(*value) for key, value in LAYER.items()}
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.index[layer]).insert(
+            db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def region(self, cell, layer, trans):
+        return db.Region(cell.begin_shapes_rec(self.index[layer])).transformed(trans)
+
+
+def place_device(drawing, name, path, x, y, align_top=False, angle=0):
+    source = db.Layout()
+    source.read(path)
+    cell = drawing.layout.create_cell(f"{CELL}_{name}")
+    cell.copy_tree(source.top_cell())
+    cell.flatten(-1, True)
+    box = cell.dbbox().transformed(db.DCplxTrans(1, angle, False, 0, 0))
+    dy = (y - box.top) if align_top else (y - box.bottom)
+    trans = db.DCplxTrans(1, angle, False, snap(x - box.left), snap(dy))
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans.to_itrans(drawing.layout.dbu)
+
+
+def boxes(region, dbu):
+    return [polygon.bbox().to_dtype(dbu) for polygon in region.merged().each()]
+
+
+def mos_exits(drawing, cell, trans, nets):
+    dbu = drawing.layout.dbu
+    m1 = drawing.region(cell, "m1", trans)
+    diff = drawing.region(cell, "diff", trans)
+    tap = drawing.region(cell, "tap", trans)
+    poly = drawing.region(cell, "poly", trans)
+    ring = tap.bbox().to_dtype(dbu)
+    centre = diff.bbox().to_dtype(dbu).center().y
+    drain, gate, source, body = nets
+    exits = []
+
+    # source and drain stripes
+    stripes = sorted(boxes(m1.interacting(diff), dbu), key=lambda item: item.left)
+    for number, stripe in enumerate(stripes):
+        x, y = snap(stripe.center().x), snap(stripe.center().y)
+        exits.append((drain if number % 2 == 0 else source, x, y, "m1"))
+
+    # gate pads joined by straps on both sides of the stripes
+    pads = boxes(m1.interacting(poly).not_interacting(diff).not_interacting(tap), dbu)
+    x_gate = ring.right + 0.45
+    straps = []
+    for side in (True, False):
+        group = [pad for pad in pads if (pad.center().y > centre) == side]
+        if group:
+            left = min(pad.left for pad in group)
+            bottom = min(pad.bottom for pad in group)
+            top = max(pad.top for pad in group)
+            drawing.box("m1", left, bottom, x_gate + 0.15, top)
+            straps.append((bottom, top))
+    low = min(strap[0] for strap in straps)
+    high = max(strap[1] for strap in straps)
+    drawing.box("m1", x_gate - 0.15, low, x_gate + 0.15, high)
+    exits.append((gate, x_gate, snap((straps[0][0] + straps[0][1]) / 2), "m1"))
+
+    exits.append(body_exit(drawing, m1, tap, ring, body))
+    return exits
+
+
+def body_exit(drawing, m1, tap, ring, net):
+    guard = min(boxes(m1.interacting(tap), drawing.layout.dbu), key=lambda item: item.bottom)
+    x_body = ring.left - 0.45
+    drawing.box("m1", x_body - 0.15, guard.bottom, guard.left + 0.1, guard.top)
+    return (net, x_body, snap(guard.center().y), "m1")
+
+
+def resistor_exits(drawing, cell, trans, nets):
+    dbu = drawing.layout.dbu
+    m1 = drawing.region(cell, "m1", trans)
+    tap = drawing.region(cell, "tap", trans)
+    poly = drawing.region(cell, "poly", trans)
+    ring = tap.bbox().to_dtype(dbu)
+    first, second, body = nets
+    low, high = sorted(boxes(m1.interacting(poly).not_interacting(tap), dbu),
+                       key=lambda item: item.left)
+    return [
+        (first, snap(low.center().x), snap(low.center().y), "m1"),
+        (second, snap(high.center().x), snap(high.center().y), "m1"),
+        body_exit(drawing, m1, tap, ring, body),
+    ]
+
+
+def capacitor_exits(drawing, cell, trans, nets, above=False):
+    dbu = drawing.layout.dbu
+    m4 = drawing.region(cell, "m4", trans)
+    capm = drawing.region(cell, "capm", trans)
+    plate = boxes(m4.interacting(capm), dbu)[0]
+    strip = boxes(m4.not_interacting(capm), dbu)[0]
+    top_plate, bottom_plate = nets
+    if above:
+        return [
+            (top_plate, snap(plate.center().x), snap(plate.top - 0.5), "m4"),
+            (bottom_plate, snap(strip.center().x), snap(strip.top - 0.5), "m4"),
+        ]
+    return [
+        (top_plate, snap(plate.center().x), snap(plate.bottom + 0.5), "m4"),
+        (bottom_plate, snap(strip.center().x), snap(strip.bottom + 0.5), "m4"),
+    ]
+
+
+def read_flip(drawing, x, y):
+    source = db.Layout()
+    source.read(f"build/gds/{FLIP}.gds")
+    cell = drawing.layout.create_cell(FLIP)
+    cell.copy_tree(source.top_cell())
+    trans = db.DCplxTrans(1, 0, False, x, y)
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    labels = {}
+    for shape in cell.shapes(drawing.index["m3_label"]).each():
+        if shape.is_text():
+            text = shape.dtext.transformed(trans)
+            labels[text.string] = snap(text.y)
+    return cell.dbbox().transformed(trans), labels
+
+
+def check_stubs(stubs):
+    # stubs of different nets on one layer must never overlap
+    for number, (net, layer, box) in enumerate(stubs):
+        for other, other_layer, other_box in stubs[number + 1:]:
+            margin = SPACING[layer] - GRID
+            if layer == other_layer and net != other and box.enlarged(margin, margin).overlaps(other_box):
+                raise SystemExit(f"{layer} stubs of {net} and {other} collide near {box.center()}")
+
+
+def write_abstract():
+    # magic turns the port texts into pins and hides the rest under obstructions
+    os.makedirs(os.path.dirname(ABSTRACT), exist_ok=True)
+    with open(os.path.join(WORK, "abstract.tcl"), "w") as handle:
+        handle.write("\n".join([
+            f"gds read {os.path.abspath(OUTPUT)}",
+            f"load {CELL}",
+            f"lef write {os.path.abspath(ABSTRACT)} -hide",
+            "quit -noprompt",
+        ]) + "\n")
+    if os.path.exists(ABSTRACT):
+        os.remove(ABSTRACT)
+    run = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", magic.MAGICRC, "abstract.tcl"],
+        cwd=WORK, capture_output=True, text=True)
+    with open(os.path.join(WORK, "abstract.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if not os.path.exists(ABSTRACT):
+        raise RuntimeError(f"magic wrote no {ABSTRACT}, see {WORK}/abstract.log")
+
+
+def main():
+    devices = read_schematic(SCHEMATIC)
+    drawn = LOGIC + SWITCH + CAPACITORS_LOGIC + CAPACITORS_TOP + CAPACITORS_BOTTOM
+    missing = set(devices) ^ set(drawn + ["xflip"])
+    if missing:
+        raise SystemExit(f"placement and schematic differ: {sorted(missing)}")
+
+    requests = []
+    for name in drawn:
+        nets, model, parameters = devices[name]
+        generator, values = generator_of(name, model, parameters)
+        requests.append((f"{CELL}_{name}", generator, values))
+    paths = magic.generate(WORK, requests)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    drawing = Drawing(layout, top)
+    exits = []
+
+    def nets_of(names):
+        found = []
+        for name in names:
+            found += [net for net in devices[name][0] if net not in found]
+        return found
+
+    def span_of(name):
+        source = db.Layout()
+        source.read(paths[f"{CELL}_{name}"])
+        box = source.top_cell().dbbox()
+        return box.height() if name in ROTATED else box.width()
+
+    # flip switch at the left, its port tracks set the bottom of the channel
+    flip_box, flip_labels = read_flip(drawing, 0.0, 0.0)
+    track_y = {FLIP_NETS[port]: y for port, y in flip_labels.items()}
+    channel = min(track_y.values())
+
+    # channel, from the bottom: flip switch ports, switch nets, shared phase nets, logic
+    # nets, then the quiet vcm and x last, next to the sampling capacitor
+    switch_nets = nets_of(SWITCH)
+    logic_nets = nets_of(LOGIC)
+    shared = [net for net in logic_nets if net in switch_nets]
+    nets = LEFT_PORTS + ["track_early"]
+    for net in [net for net in switch_nets if net not in shared] + shared + logic_nets:
+        if net not in nets and net not in ("vcm", "x"):
+            nets.append(net)
+    nets += ["vcm", "x"]
+    width = {net: WIDE.get(net, TRACK) for net in nets}
+    level = max(track_y[net] + width[net] / 2 for net in track_y) + SPACE
+    for net in nets:
+        if net not in track_y:
+            track_y[net] = snap(level + width[net] / 2)
+            level += width[net] + SPACE
+
+    # logic row above the channel, at the left
+    row_left = snap(flip_box.right + 3.0)
+    x = row_left
+    logic_top = level
+    for name in LOGIC:
+        nets_of_device, _, _ = devices[name]
+        cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x, level + 0.8)
+        box = cell.bbox().transformed(trans).to_dtype(layout.dbu)
+        exits += mos_exits(drawing, cell, trans, nets_of_device)
+        x = box.right + GAP
+        logic_top = max(logic_top, box.top)
+    logic_right = x - GAP
+
+    # switch row below the channel, at the right
+    x = logic_right + 2.0
+    for name in SWITCH:
+        nets_of_device, model, _ = devices[name]
+        angle = 90 if name in ROTATED else 0
+        cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x, 0.0, angle=angle)
+        box = cell.bbox().transformed(trans).to_dtype(layout.dbu)
+        if box.top > channel - 1.2:
+            raise SystemExit(f"{name} reaches into the channel")
+        if "res_" in model:
+            exits += resistor_exits(drawing, cell, trans, nets_of_device)
+        else:
+            exits += mos_exits(drawing, cell, trans, nets_of_device)
+        x = box.right + GAP
+    row_right = x - GAP
+
+    # capacitors: delay and reference capacitors over the logic, the rest right-aligned over the switch
+    # and the vcm decoupling below the logic
+    x = row_left
+    for name in CAPACITORS_LOGIC:
+        cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x, logic_top + 1.5)
+        exits += capacitor_exits(drawing, cell, trans, devices[name][0])
+        x = cell.bbox().transformed(trans).to_dtype(layout.dbu).right + GAP
+    x = row_right
+    for name in reversed(CAPACITORS_TOP):
+        span = span_of(name)
+        if x - span < logic_right + 2.0:
+            raise SystemExit(f"{name} does not fit over the switch row")
+        cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x - span, level + 1.5)
+        exits += capacitor_exits(drawing, cell, trans, devices[name][0])
+        x = x - span - GAP
+    x = row_left
+    for name in CAPACITORS_BOTTOM:
+        cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x, -1.2, align_top=True)
+        exits += capacitor_exits(drawing, cell, trans, devices[name][0], above=True)
+        x = cell.bbox().transformed(trans).to_dtype(layout.dbu).right + GAP
+
+    # stubs from every exit to the track of its net
+    stubs = []
+    for net, x, y, kind in exits:
+        ty = track_y[net]
+        if kind == "m1":
+            drawing.centred("m1", x, y, 0.29, 0.35)
+            drawing.centred("via1", x, y, 0.15, 0.15)
+            drawing.centred("m2", x, y, 0.26, 0.35)
+            drawing.box("m2", x - STUB / 2, min(y, ty), x + STUB / 2, max(y, ty))
+            drawing.centred("m2", x, ty, 0.3, 0.4)
+            drawing.centred("via2", x, ty, 0.2, 0.2)
+            stubs.append((net, "m2", db.DBox(x - 0.15, min(y, ty) - 0.2, x + 0.15, max(y, ty) + 0.2)))
+        else:
+            stub = db.DBox(x - 0.3, min(y, ty) - 0.25, x + 0.3, max(y, ty) + 0.25)
+            drawing.box("m4", stub.left, stub.bottom, stub.right, stub.top)
+            drawing.centred("via3", x, ty, 0.2, 0.2)
+            stubs.append((net, "m4", stub))
+    check_stubs(stubs)
+
+    # tracks
+    full = top.dbbox()
+    for net in nets:
+        ty = track_y[net]
+        xs = [x for name, x, _, _ in exits if name == net] or [flip_box.right]
+        left, right = min(xs) - 0.5, max(xs) + 0.5
+        if net in LEFT_PORTS:
+            left = flip_box.left - 0.5
+        if net in RIGHT_PORTS:
+            right = full.right + 0.5
+        drawing.box("m3", left, ty - width[net] / 2, right, ty + width[net] / 2)
+
+    # port labels at the track ends
+    for net in LEFT_PORTS + RIGHT_PORTS:
+        ty = track_y[net]
+        x = flip_box.left if net in LEFT_PORTS else full.right
+        drawing.box("m3_pin", x - 0.5, ty - width[net] / 2, x + 0.5, ty + width[net] / 2)
+        for layer in ("m3_label", "m3_pin"):
+            top.shapes(drawing.index[layer]).insert(db.DText(net, db.DTrans(snap(x), ty)))
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    write_abstract()
+    box = top.dbbox()
+    print(f"{OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {len(nets)} tracks")
+
+
+if __name__ == "__main__":
+    main()

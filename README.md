@@ -23,58 +23,80 @@ common-mode voltage and the 10 uA reference come from outside.
  iref -----------------------------------------------------[bias]
 ```
 
-| Cell | Contents |
-|---|---|
-| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (101 to 145 ohm over corners in loop_track), boost capacitor, ordered turn-off, phase logic |
-| sampling_network | Cs, bootstrapped reset switch (x to out), flip switch (a bootstrap_switch), vcm decoupling, phase logic |
-| input_stage | 60/1 um NMOS pair, 60 uA tail, 70 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) |
-| output_stage | folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 400/0.16 um pfet and 120/1 um nfet outputs, two 5 pF Miller capacitors |
-| bias_network | class-AB reference stack on the iref pin, pfet and cascode biases, bias decoupling |
+| Cell | Contents | Drawn size (um) |
+|---|---|---|
+| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 147 ohm over corners, drawn), 2.25 pF boost capacitor, ordered turn-off, phase logic | 164 x 69 |
+| sampling_network | Cs (four 1 pF MIM units), bootstrapped reset switch (x to out), flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, phase logic | 339 x 92 |
+| input_stage | 90/1 um NMOS pair in common centroid, 70 uA tail, 80 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) | 53 x 30 |
+| output_stage | 96/0.5 um folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 550/0.16 um pfet and 180/1 um nfet outputs at about 140 uA, two 5 pF Miller capacitors of four units each | 132 x 84 |
+| bias_network | class-AB reference stack on the iref pin, pfet and cascode biases, bias decoupling | 152 x 94 |
 
-opamp.spice and trackhold.spice only connect the leaves. The design of the
-class-AB stage at 1.8 V is described in doc/class_ab.rst, the project's
-review table in doc/design_review.rst and the failures met on the way in
-doc/failures.rst.
+Each leaf is drawn by its own short klayout.db script under layout/, from the
+kit's device generators in Magic, and layout/trackhold.py places the five
+leaves and wires them: signal from left to right, the phases up from the
+bottom edge, out back along the top edge, and x straight across a 10 um
+channel from Cs to the input pair. opamp.spice and trackhold.spice only
+connect the leaves. The class-AB stage at 1.8 V is described in
+doc/class_ab.rst, the project's review table is doc/design_review.rst and the
+failures met on the way are in doc/failures.rst.
+
+![layout of the whole track-and-hold](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-one `signoff run signoff/rietrackhold.toml` at the commit that carries this
-table. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 105 C), ff_cold
-(1.9 V, -40 C) and ss_cold (1.7 V, -40 C). Noise is an estimate from .noise.
+Every figure below comes from one `signoff run` of each configuration in
+signoff/ (`make test`). signoff/rietrackhold.toml simulates every leaf from its
+extracted layout (C only) and holds the rows of the specification;
+signoff/trackhold.toml extracts the whole track-and-hold flat and holds the
+rows that the specification marks extracted. The corners are tt (1.8 V, 27 C),
+ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ss_cold (1.7 V, -40 C).
+Noise is an estimate from .noise.
 
-| Row | Limit | Worst | Corner of the worst | Range over corners |
-|---|---|---|---|---|
-| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 89.1 dB | ss_hot | 89.1 to 98.6 dB |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.150 mV | ss_hot | 0.037 to 0.150 mV |
-| phase margin in hold, 2 pF load | at least 55 deg | 67.2 deg | ss_cold | 67.2 to 69.5 deg |
-| phase margin in track | at least 45 deg | 63.3 deg | ss_hot | 63.3 to 65.8 deg |
-| offset sigma, 30 mismatch samples | at most 2 mV | 0.004 mV | tt | |
-| output noise in hold (estimate) | at most 150 uV | 144.6 uV | ss_hot | 116.4 to 144.6 uV |
-| power at tt and 2 MS/s | at most 1.2 mW | 0.511 mW | tt | |
-| held output minus input, five levels | at most 5 mV | 1.58 mV | ff_cold | 1.08 to 1.58 mV |
-| third sample after a 5 us supply ramp | at most 5 mV | 1.57 mV | ff_cold | 1.06 to 1.57 mV |
-| SFDR at tt (stretch) | at least 70 dB | 93.7 dB | tt | |
+| Row | Limit | Worst | Corner of the worst | Range over corners | Netlist |
+|---|---|---|---|---|---|
+| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 79.5 dB | ss_cold | 79.5 to 87.0 dB | whole, extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.126 mV | ss_cold | 0.079 to 0.126 mV | whole, extracted |
+| SFDR at tt (stretch) | at least 70 dB | 86.3 dB | tt | | whole, extracted |
+| held output minus input at tt | at most 5 mV | 0.98 mV | tt | | whole, extracted |
+| SFDR | at least 62 dB | 82.0 dB | ss_cold | 82.0 to 86.5 dB | leaves extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.135 mV | ss_cold | 0.075 to 0.135 mV | leaves extracted |
+| phase margin in hold, 2 pF load | at least 55 deg | 67.5 deg | ss_cold | 67.5 to 69.3 deg | leaves extracted |
+| phase margin in track | at least 45 deg | 62.1 deg | ss_hot | 62.1 to 64.0 deg | leaves extracted |
+| offset sigma, 30 mismatch samples | at most 2 mV | 0.022 mV | tt | | leaves extracted |
+| output noise in hold (estimate) | at most 150 uV | 133.6 uV | ss_hot | 108.4 to 133.6 uV | leaves extracted |
+| power at tt and 2 MS/s | at most 1.2 mW | 0.637 mW | tt | | leaves extracted |
+| held output minus input, five levels | at most 5 mV | 1.41 mV | ff_cold | 0.51 to 1.41 mV | leaves extracted |
+| third sample after a 5 us supply ramp | at most 5 mV | 1.24 mV | ff_cold | 0.40 to 1.24 mV | leaves extracted |
 
-The model rows (model agreement, model SNDR) are not measured: the model is
-not built yet. What is open stands in signoff/pending, which CI prints.
+The step settles to 0.5 mV within 147 ns at every corner (whole, extracted)
+and slews at 5.35 V/us or more. The planted layout fault (the hold wire run
+across the sampling capacitor) moves the held output at tt to 21 mV and is
+caught. The model rows (model agreement, model SNDR) are not measured: the
+model is not built yet. What is open stands in signoff/pending, which CI
+prints.
 
 ![held output and spectrum at tt](doc/tone_tt.png)
 
 ## Use
 
-    make main     # tone bench at tt: prints SFDR, draws doc/tone_tt.png
-    make test     # the project's tests, then signoff run on every configuration in signoff/
+    make layout   # draws every leaf and the whole track-and-hold into build/gds/
+    make test     # the project's tests, the layouts, then signoff run on every configuration in signoff/
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner while designing (BENCH
-is one of tone, step, loop_hold, loop_track, offset, noise, power, function,
-startup). `make runs` repeats the design-review runs, which write their results
-under runs/. `make char` prints the gm/ID look-up of the kit's devices.
+`make main` runs the tone bench at tt and draws doc/tone_tt.png; `make picture`
+draws doc/layout.png from the whole layout. `make BENCH CORNER=ss_hot` runs one
+bench at one corner while designing (BENCH is one of tone, step, loop_hold,
+loop_track, offset, noise, power, function, startup). `make runs` repeats the
+design-review runs, which write their results under runs/ (`make run-wiring`
+records the extracted wiring against the layout budgets). `make char` prints
+the gm/ID look-up of the kit's devices. The last clean-clone run of .ci/run
+took 21 minutes of wall time on 8 cores.
 
 ## Tools
 
-The project needs ngspice (45 here), make, Python 3 with numpy, matplotlib and
-pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of
-this project. `signoff run` judges every row over the corners and mismatch and
-ends with one verdict line: only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+The project needs ngspice (45 here), Magic, netgen, make, Python 3 with numpy,
+matplotlib, pytest and the klayout module, the SKY130 kit under PDK_ROOT, and
+`signoff`, the sign-off command of this project. `signoff run` judges every row
+over the corners and mismatch, and for each drawn cell DRC (the kit's KLayout
+deck and Magic's rules), LVS (Magic and netgen) and extraction. It ends with
+one verdict line: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.

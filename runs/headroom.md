@@ -6,192 +6,192 @@ as a follower at 0.9 V with a 2 pF load. The comparator devices rest in triode o
 | **tt** | | | | | 0 misses |
 | xbias.xmab_r | 9.86 | 723 | 59 | 664 | ok |
 | xbias.xmn_r | 9.86 | 641 | 88 | 553 | ok |
-| xbias.xmsink_p | 9.83 | 605 | 88 | 517 | ok |
-| xbias.xmp_r | 9.83 | 1194 | 183 | 1011 | ok |
-| xbias.xmpc_r | 9.60 | 1121 | 116 | 1006 | ok |
-| xbias.xmsink_pc | 9.60 | 401 | 88 | 313 | ok |
-| xbias.xmsrc_nc | 9.67 | 678 | 183 | 496 | ok |
-| xbias.xmnc_r | 9.67 | 746 | 85 | 661 | ok |
-| xin.xmtail | 61.44 | 234 | 88 | 146 | ok |
-| xin.xm1 | 30.73 | 1069 | 76 | 993 | ok |
-| xin.xm2 | 30.71 | 1072 | 76 | 995 | ok |
-| xin.xmf1 | 69.15 | 271 | 178 | 93 | ok |
-| xin.xmf2 | 69.12 | 269 | 178 | 91 | ok |
-| xout.xmc1 | 38.41 | 702 | 117 | 585 | ok |
-| xout.xmc2 | 38.41 | 404 | 118 | 287 | ok |
-| xout.xmmc1 | 38.41 | 452 | 86 | 366 | ok |
-| xout.xmm1 | 38.41 | 269 | 143 | 127 | ok |
-| xout.xmmc2 | 38.41 | 268 | 87 | 181 | ok |
-| xout.xmm2 | 38.41 | 267 | 143 | 124 | ok |
-| xout.xmab | 38.41 | 485 | 59 | 426 | ok |
+| xbias.xmsink_p | 9.86 | 635 | 88 | 547 | ok |
+| xbias.xmp_r | 9.86 | 1165 | 159 | 1005 | ok |
+| xbias.xmpc_r | 9.67 | 1076 | 90 | 986 | ok |
+| xbias.xmsink_pc | 9.67 | 460 | 88 | 372 | ok |
+| xbias.xmsrc_nc | 9.70 | 666 | 159 | 507 | ok |
+| xbias.xmnc_r | 9.70 | 748 | 85 | 663 | ok |
+| xin.xmtail | 71.86 | 244 | 88 | 156 | ok |
+| xin.xm1 | 35.94 | 1038 | 71 | 967 | ok |
+| xin.xm2 | 35.92 | 1040 | 71 | 969 | ok |
+| xin.xmf1 | 79.79 | 254 | 156 | 98 | ok |
+| xin.xmf2 | 79.77 | 252 | 156 | 96 | ok |
+| xout.xmc1 | 43.86 | 690 | 95 | 595 | ok |
+| xout.xmc2 | 43.85 | 421 | 96 | 326 | ok |
+| xout.xmmc1 | 43.86 | 476 | 89 | 387 | ok |
+| xout.xmm1 | 43.86 | 259 | 151 | 108 | ok |
+| xout.xmmc2 | 43.85 | 259 | 91 | 168 | ok |
+| xout.xmm2 | 43.85 | 256 | 151 | 105 | ok |
+| xout.xmab | 43.85 | 491 | 61 | 430 | ok |
 | xout.xmps | 0.60 | 16 | 51 | -35 | comparator |
 | xout.xmmin | 0.60 | 1784 | 88 | 1696 | comparator |
 | xout.xminvp | 0.00 | 1800 | 43 | 1757 | comparator |
 | xout.xminvn | 0.00 | 0 | 682 | -682 | comparator |
-| xout.xmx | 0.00 | 485 | 44 | 442 | comparator |
-| xout.xmp | 101.15 | 900 | 62 | 838 | ok |
-| xout.xmn | 101.15 | 900 | 88 | 812 | ok |
-| tail: xin.xmtail | 61.44 | design 60 uA | | +2 % | ok |
-| folding sources: xin.xmf1 | 69.15 | design 70 uA | | -1 % | ok |
-| folding sources: xin.xmf2 | 69.12 | design 70 uA | | -1 % | ok |
-| summing branches: xout.xmc1 | 38.41 | design 40 uA | | -4 % | ok |
-| summing branches: xout.xmc2 | 38.41 | design 40 uA | | -4 % | ok |
-| bias branches: xbias.xmsink_p | 9.83 | design 10 uA | | -2 % | ok |
-| bias branches: xbias.xmsink_pc | 9.60 | design 10 uA | | -4 % | ok |
-| bias branches: xbias.xmsrc_nc | 9.67 | design 10 uA | | -3 % | ok |
+| xout.xmx | 0.00 | 491 | 43 | 447 | comparator |
+| xout.xmp | 138.45 | 900 | 62 | 838 | ok |
+| xout.xmn | 138.45 | 900 | 85 | 815 | ok |
+| tail: xin.xmtail | 71.86 | design 70 uA | | +3 % | ok |
+| folding sources: xin.xmf1 | 79.79 | design 80 uA | | -0 % | ok |
+| folding sources: xin.xmf2 | 79.77 | design 80 uA | | -0 % | ok |
+| summing branches: xout.xmc1 | 43.86 | design 45 uA | | -3 % | ok |
+| summing branches: xout.xmc2 | 43.85 | design 45 uA | | -3 % | ok |
+| bias branches: xbias.xmsink_p | 9.86 | design 10 uA | | -1 % | ok |
+| bias branches: xbias.xmsink_pc | 9.67 | design 10 uA | | -3 % | ok |
+| bias branches: xbias.xmsrc_nc | 9.70 | design 10 uA | | -3 % | ok |
 | bias branches: xbias.xmn_r | 9.86 | design 10 uA | | -1 % | ok |
-| output quiescent: xout.xmn | 101.15 | design 100 uA | | +1 % | ok |
+| output quiescent: xout.xmn | 138.45 | design 140 uA | | -1 % | ok |
 | **ss_hot** | | | | | 0 misses |
 | xbias.xmab_r | 9.87 | 687 | 75 | 612 | ok |
 | xbias.xmn_r | 9.87 | 617 | 108 | 508 | ok |
-| xbias.xmsink_p | 9.85 | 595 | 108 | 487 | ok |
-| xbias.xmp_r | 9.85 | 1104 | 211 | 893 | ok |
-| xbias.xmpc_r | 9.61 | 1019 | 133 | 885 | ok |
-| xbias.xmsink_pc | 9.61 | 362 | 108 | 253 | ok |
-| xbias.xmsrc_nc | 9.64 | 533 | 211 | 322 | ok |
-| xbias.xmnc_r | 9.64 | 735 | 109 | 627 | ok |
-| xin.xmtail | 62.58 | 257 | 109 | 148 | ok |
-| xin.xm1 | 31.30 | 869 | 96 | 773 | ok |
-| xin.xm2 | 31.27 | 872 | 95 | 777 | ok |
-| xin.xmf1 | 70.83 | 311 | 206 | 104 | ok |
-| xin.xmf2 | 70.79 | 307 | 206 | 101 | ok |
-| xout.xmc1 | 39.53 | 549 | 136 | 413 | ok |
-| xout.xmc2 | 39.52 | 251 | 138 | 113 | ok |
-| xout.xmmc1 | 39.53 | 410 | 110 | 300 | ok |
-| xout.xmm1 | 39.53 | 301 | 178 | 123 | ok |
-| xout.xmmc2 | 39.52 | 191 | 112 | 78 | ok |
-| xout.xmm2 | 39.52 | 297 | 178 | 119 | ok |
-| xout.xmab | 39.52 | 525 | 75 | 450 | ok |
+| xbias.xmsink_p | 9.88 | 630 | 108 | 522 | ok |
+| xbias.xmp_r | 9.88 | 1069 | 184 | 885 | ok |
+| xbias.xmpc_r | 9.69 | 964 | 105 | 859 | ok |
+| xbias.xmsink_pc | 9.69 | 431 | 108 | 323 | ok |
+| xbias.xmsrc_nc | 9.68 | 519 | 184 | 335 | ok |
+| xbias.xmnc_r | 9.68 | 738 | 109 | 629 | ok |
+| xin.xmtail | 73.21 | 269 | 109 | 160 | ok |
+| xin.xm1 | 36.62 | 832 | 89 | 743 | ok |
+| xin.xm2 | 36.60 | 835 | 89 | 746 | ok |
+| xin.xmf1 | 81.53 | 291 | 181 | 110 | ok |
+| xin.xmf2 | 81.50 | 288 | 181 | 107 | ok |
+| xout.xmc1 | 44.92 | 536 | 111 | 424 | ok |
+| xout.xmc2 | 44.90 | 270 | 112 | 158 | ok |
+| xout.xmmc1 | 44.92 | 439 | 115 | 324 | ok |
+| xout.xmm1 | 44.92 | 289 | 188 | 100 | ok |
+| xout.xmmc2 | 44.90 | 181 | 118 | 63 | ok |
+| xout.xmm2 | 44.90 | 284 | 188 | 96 | ok |
+| xout.xmab | 44.90 | 531 | 77 | 454 | ok |
 | xout.xmps | 0.55 | 9 | 69 | -60 | comparator |
 | xout.xmmin | 0.55 | 1691 | 106 | 1585 | comparator |
 | xout.xminvp | 0.00 | 1700 | 53 | 1647 | comparator |
 | xout.xminvn | 0.00 | 0 | 750 | -750 | comparator |
-| xout.xmx | 0.00 | 525 | 55 | 470 | comparator |
-| xout.xmp | 101.63 | 800 | 75 | 725 | ok |
-| xout.xmn | 101.63 | 900 | 108 | 792 | ok |
-| tail: xin.xmtail | 62.58 | design 60 uA | | +4 % | ok |
-| folding sources: xin.xmf1 | 70.83 | design 70 uA | | +1 % | ok |
-| folding sources: xin.xmf2 | 70.79 | design 70 uA | | +1 % | ok |
-| summing branches: xout.xmc1 | 39.53 | design 40 uA | | -1 % | ok |
-| summing branches: xout.xmc2 | 39.52 | design 40 uA | | -1 % | ok |
-| bias branches: xbias.xmsink_p | 9.85 | design 10 uA | | -1 % | ok |
-| bias branches: xbias.xmsink_pc | 9.61 | design 10 uA | | -4 % | ok |
-| bias branches: xbias.xmsrc_nc | 9.64 | design 10 uA | | -4 % | ok |
+| xout.xmx | 0.00 | 531 | 55 | 476 | comparator |
+| xout.xmp | 139.48 | 800 | 75 | 725 | ok |
+| xout.xmn | 139.48 | 900 | 105 | 795 | ok |
+| tail: xin.xmtail | 73.21 | design 70 uA | | +5 % | ok |
+| folding sources: xin.xmf1 | 81.53 | design 80 uA | | +2 % | ok |
+| folding sources: xin.xmf2 | 81.50 | design 80 uA | | +2 % | ok |
+| summing branches: xout.xmc1 | 44.92 | design 45 uA | | -0 % | ok |
+| summing branches: xout.xmc2 | 44.90 | design 45 uA | | -0 % | ok |
+| bias branches: xbias.xmsink_p | 9.88 | design 10 uA | | -1 % | ok |
+| bias branches: xbias.xmsink_pc | 9.69 | design 10 uA | | -3 % | ok |
+| bias branches: xbias.xmsrc_nc | 9.68 | design 10 uA | | -3 % | ok |
 | bias branches: xbias.xmn_r | 9.87 | design 10 uA | | -1 % | ok |
-| output quiescent: xout.xmn | 101.63 | design 100 uA | | +2 % | ok |
+| output quiescent: xout.xmn | 139.48 | design 140 uA | | -0 % | ok |
 | **ff_cold** | | | | | 0 misses |
 | xbias.xmab_r | 9.86 | 757 | 46 | 712 | ok |
 | xbias.xmn_r | 9.86 | 665 | 70 | 595 | ok |
-| xbias.xmsink_p | 9.82 | 632 | 70 | 562 | ok |
-| xbias.xmp_r | 9.82 | 1267 | 156 | 1111 | ok |
-| xbias.xmpc_r | 9.60 | 1207 | 99 | 1108 | ok |
-| xbias.xmsink_pc | 9.60 | 455 | 70 | 385 | ok |
-| xbias.xmsrc_nc | 9.69 | 818 | 156 | 662 | ok |
-| xbias.xmnc_r | 9.69 | 759 | 66 | 693 | ok |
-| xin.xmtail | 60.02 | 213 | 70 | 143 | ok |
-| xin.xm1 | 30.02 | 1263 | 59 | 1204 | ok |
-| xin.xm2 | 30.00 | 1265 | 59 | 1206 | ok |
-| xin.xmf1 | 67.23 | 234 | 151 | 83 | ok |
-| xin.xmf2 | 67.20 | 232 | 151 | 81 | ok |
-| xout.xmc1 | 37.21 | 848 | 99 | 750 | ok |
-| xout.xmc2 | 37.20 | 526 | 99 | 426 | ok |
-| xout.xmmc1 | 37.21 | 494 | 65 | 429 | ok |
-| xout.xmm1 | 37.21 | 238 | 111 | 127 | ok |
-| xout.xmmc2 | 37.20 | 342 | 66 | 277 | ok |
-| xout.xmm2 | 37.20 | 236 | 111 | 125 | ok |
-| xout.xmab | 37.20 | 477 | 45 | 432 | ok |
-| xout.xmps | 0.62 | 179 | 37 | 142 | comparator |
-| xout.xmmin | 0.62 | 1721 | 70 | 1651 | comparator |
+| xbias.xmsink_p | 9.85 | 656 | 70 | 586 | ok |
+| xbias.xmp_r | 9.85 | 1243 | 136 | 1107 | ok |
+| xbias.xmpc_r | 9.66 | 1170 | 77 | 1094 | ok |
+| xbias.xmsink_pc | 9.66 | 503 | 70 | 433 | ok |
+| xbias.xmsrc_nc | 9.72 | 808 | 136 | 672 | ok |
+| xbias.xmnc_r | 9.72 | 760 | 66 | 695 | ok |
+| xin.xmtail | 70.18 | 222 | 70 | 152 | ok |
+| xin.xm1 | 35.10 | 1237 | 55 | 1182 | ok |
+| xin.xm2 | 35.08 | 1239 | 55 | 1184 | ok |
+| xin.xmf1 | 77.81 | 219 | 132 | 87 | ok |
+| xin.xmf2 | 77.78 | 217 | 132 | 85 | ok |
+| xout.xmc1 | 42.71 | 838 | 80 | 758 | ok |
+| xout.xmc2 | 42.70 | 540 | 80 | 460 | ok |
+| xout.xmmc1 | 42.71 | 515 | 68 | 447 | ok |
+| xout.xmm1 | 42.71 | 229 | 118 | 111 | ok |
+| xout.xmmc2 | 42.70 | 334 | 69 | 265 | ok |
+| xout.xmm2 | 42.70 | 227 | 118 | 109 | ok |
+| xout.xmab | 42.70 | 482 | 47 | 435 | ok |
+| xout.xmps | 0.62 | 182 | 37 | 145 | comparator |
+| xout.xmmin | 0.62 | 1718 | 70 | 1648 | comparator |
 | xout.xminvp | 0.00 | 1900 | 34 | 1866 | comparator |
-| xout.xminvn | 0.00 | 0 | 546 | -546 | comparator |
-| xout.xmx | 0.00 | 477 | 34 | 444 | comparator |
-| xout.xmp | 100.83 | 1000 | 50 | 949 | ok |
-| xout.xmn | 100.83 | 900 | 70 | 830 | ok |
-| tail: xin.xmtail | 60.02 | design 60 uA | | +0 % | ok |
-| folding sources: xin.xmf1 | 67.23 | design 70 uA | | -4 % | ok |
-| folding sources: xin.xmf2 | 67.20 | design 70 uA | | -4 % | ok |
-| summing branches: xout.xmc1 | 37.21 | design 40 uA | | -7 % | ok |
-| summing branches: xout.xmc2 | 37.20 | design 40 uA | | -7 % | ok |
-| bias branches: xbias.xmsink_p | 9.82 | design 10 uA | | -2 % | ok |
-| bias branches: xbias.xmsink_pc | 9.60 | design 10 uA | | -4 % | ok |
-| bias branches: xbias.xmsrc_nc | 9.69 | design 10 uA | | -3 % | ok |
+| xout.xminvn | 0.00 | 0 | 545 | -545 | comparator |
+| xout.xmx | 0.00 | 482 | 34 | 449 | comparator |
+| xout.xmp | 137.42 | 1000 | 50 | 949 | ok |
+| xout.xmn | 137.42 | 900 | 68 | 832 | ok |
+| tail: xin.xmtail | 70.18 | design 70 uA | | +0 % | ok |
+| folding sources: xin.xmf1 | 77.81 | design 80 uA | | -3 % | ok |
+| folding sources: xin.xmf2 | 77.78 | design 80 uA | | -3 % | ok |
+| summing branches: xout.xmc1 | 42.71 | design 45 uA | | -5 % | ok |
+| summing branches: xout.xmc2 | 42.70 | design 45 uA | | -5 % | ok |
+| bias branches: xbias.xmsink_p | 9.85 | design 10 uA | | -2 % | ok |
+| bias branches: xbias.xmsink_pc | 9.66 | design 10 uA | | -3 % | ok |
+| bias branches: xbias.xmsrc_nc | 9.72 | design 10 uA | | -3 % | ok |
 | bias branches: xbias.xmn_r | 9.86 | design 10 uA | | -1 % | ok |
-| output quiescent: xout.xmn | 100.83 | design 100 uA | | +1 % | ok |
+| output quiescent: xout.xmn | 137.42 | design 140 uA | | -2 % | ok |
 | **ss_cold** | | | | | 0 misses |
 | xbias.xmab_r | 9.85 | 796 | 46 | 749 | ok |
 | xbias.xmn_r | 9.85 | 696 | 71 | 626 | ok |
-| xbias.xmsink_p | 9.50 | 407 | 71 | 337 | ok |
-| xbias.xmp_r | 9.50 | 1292 | 156 | 1135 | ok |
-| xbias.xmpc_r | 9.07 | 1245 | 99 | 1146 | ok |
-| xbias.xmsink_pc | 9.08 | 175 | 71 | 104 | ok |
-| xbias.xmsrc_nc | 9.26 | 512 | 156 | 355 | ok |
-| xbias.xmnc_r | 9.26 | 803 | 66 | 737 | ok |
-| xin.xmtail | 60.61 | 186 | 71 | 115 | ok |
-| xin.xm1 | 30.30 | 1002 | 60 | 942 | ok |
-| xin.xm2 | 30.31 | 1001 | 60 | 941 | ok |
-| xin.xmf1 | 66.69 | 273 | 152 | 121 | ok |
-| xin.xmf2 | 66.70 | 273 | 152 | 122 | ok |
-| xout.xmc1 | 36.39 | 551 | 100 | 450 | ok |
-| xout.xmc2 | 36.39 | 629 | 100 | 529 | ok |
-| xout.xmmc1 | 36.39 | 490 | 66 | 423 | ok |
-| xout.xmm1 | 36.39 | 276 | 111 | 165 | ok |
-| xout.xmmc2 | 36.39 | 307 | 67 | 240 | ok |
-| xout.xmm2 | 36.39 | 274 | 111 | 164 | ok |
-| xout.xmab | 36.39 | 105 | 48 | 58 | ok |
+| xbias.xmsink_p | 9.54 | 432 | 71 | 362 | ok |
+| xbias.xmp_r | 9.54 | 1267 | 136 | 1131 | ok |
+| xbias.xmpc_r | 9.20 | 1208 | 76 | 1132 | ok |
+| xbias.xmsink_pc | 9.20 | 223 | 71 | 152 | ok |
+| xbias.xmsrc_nc | 9.29 | 499 | 136 | 363 | ok |
+| xbias.xmnc_r | 9.29 | 805 | 67 | 739 | ok |
+| xin.xmtail | 70.94 | 195 | 71 | 124 | ok |
+| xin.xm1 | 35.46 | 967 | 56 | 911 | ok |
+| xin.xm2 | 35.47 | 966 | 56 | 910 | ok |
+| xin.xmf1 | 76.95 | 259 | 132 | 126 | ok |
+| xin.xmf2 | 76.96 | 259 | 132 | 127 | ok |
+| xout.xmc1 | 41.49 | 537 | 81 | 456 | ok |
+| xout.xmc2 | 41.48 | 643 | 81 | 563 | ok |
+| xout.xmmc1 | 41.49 | 511 | 69 | 442 | ok |
+| xout.xmm1 | 41.49 | 267 | 117 | 150 | ok |
+| xout.xmmc2 | 41.48 | 297 | 70 | 227 | ok |
+| xout.xmm2 | 41.48 | 265 | 117 | 147 | ok |
+| xout.xmab | 41.48 | 110 | 49 | 61 | ok |
 | xout.xmps | 0.44 | 8 | 43 | -35 | comparator |
 | xout.xmmin | 0.44 | 1692 | 64 | 1627 | comparator |
 | xout.xminvp | 0.00 | 1700 | 33 | 1667 | comparator |
 | xout.xminvn | 0.00 | 0 | 521 | -521 | comparator |
-| xout.xmx | 0.00 | 105 | 34 | 71 | comparator |
-| xout.xmp | 94.05 | 800 | 50 | 750 | ok |
-| xout.xmn | 94.05 | 900 | 69 | 831 | ok |
-| tail: xin.xmtail | 60.61 | design 60 uA | | +1 % | ok |
-| folding sources: xin.xmf1 | 66.69 | design 70 uA | | -5 % | ok |
-| folding sources: xin.xmf2 | 66.70 | design 70 uA | | -5 % | ok |
-| summing branches: xout.xmc1 | 36.39 | design 40 uA | | -9 % | ok |
-| summing branches: xout.xmc2 | 36.39 | design 40 uA | | -9 % | ok |
-| bias branches: xbias.xmsink_p | 9.50 | design 10 uA | | -5 % | ok |
-| bias branches: xbias.xmsink_pc | 9.08 | design 10 uA | | -9 % | ok |
-| bias branches: xbias.xmsrc_nc | 9.26 | design 10 uA | | -7 % | ok |
+| xout.xmx | 0.00 | 110 | 34 | 76 | comparator |
+| xout.xmp | 128.95 | 800 | 50 | 750 | ok |
+| xout.xmn | 128.95 | 900 | 67 | 833 | ok |
+| tail: xin.xmtail | 70.94 | design 70 uA | | +1 % | ok |
+| folding sources: xin.xmf1 | 76.95 | design 80 uA | | -4 % | ok |
+| folding sources: xin.xmf2 | 76.96 | design 80 uA | | -4 % | ok |
+| summing branches: xout.xmc1 | 41.49 | design 45 uA | | -8 % | ok |
+| summing branches: xout.xmc2 | 41.48 | design 45 uA | | -8 % | ok |
+| bias branches: xbias.xmsink_p | 9.54 | design 10 uA | | -5 % | ok |
+| bias branches: xbias.xmsink_pc | 9.20 | design 10 uA | | -8 % | ok |
+| bias branches: xbias.xmsrc_nc | 9.29 | design 10 uA | | -7 % | ok |
 | bias branches: xbias.xmn_r | 9.85 | design 10 uA | | -1 % | ok |
-| output quiescent: xout.xmn | 94.05 | design 100 uA | | -6 % | ok |
-| **ff_hot_low** | | | | | 2 misses |
+| output quiescent: xout.xmn | 128.95 | design 140 uA | | -8 % | ok |
+| **ff_hot_low** | | | | | 0 misses |
 | xbias.xmab_r | 9.88 | 648 | 74 | 574 | ok |
 | xbias.xmn_r | 9.88 | 585 | 107 | 478 | ok |
-| xbias.xmsink_p | 9.91 | 623 | 107 | 516 | ok |
-| xbias.xmp_r | 9.91 | 1076 | 208 | 868 | ok |
-| xbias.xmpc_r | 9.76 | 970 | 131 | 839 | ok |
-| xbias.xmsink_pc | 9.76 | 469 | 107 | 362 | ok |
-| xbias.xmsrc_nc | 9.77 | 665 | 208 | 456 | ok |
-| xbias.xmnc_r | 9.77 | 685 | 106 | 578 | ok |
-| xin.xmtail | 62.03 | 283 | 107 | 176 | ok |
-| xin.xm1 | 31.11 | 950 | 95 | 856 | ok |
-| xin.xm2 | 30.92 | 960 | 94 | 865 | ok |
-| xin.xmf1 | 69.30 | 256 | 203 | 52 | ok |
-| xin.xmf2 | 69.09 | 248 | 203 | 44 | MISS |
-| xout.xmc1 | 38.18 | 679 | 131 | 548 | ok |
-| xout.xmc2 | 38.17 | 150 | 136 | 14 | MISS |
-| xout.xmmc1 | 38.18 | 416 | 106 | 310 | ok |
-| xout.xmm1 | 38.18 | 254 | 175 | 79 | ok |
-| xout.xmmc2 | 38.17 | 241 | 108 | 133 | ok |
-| xout.xmm2 | 38.17 | 252 | 175 | 77 | ok |
-| xout.xmab | 38.17 | 714 | 73 | 641 | ok |
-| xout.xmps | 0.76 | 23 | 63 | -39 | comparator |
+| xbias.xmsink_p | 9.94 | 657 | 107 | 550 | ok |
+| xbias.xmp_r | 9.94 | 1042 | 182 | 860 | ok |
+| xbias.xmpc_r | 9.83 | 917 | 104 | 813 | ok |
+| xbias.xmsink_pc | 9.83 | 535 | 107 | 428 | ok |
+| xbias.xmsrc_nc | 9.81 | 653 | 182 | 471 | ok |
+| xbias.xmnc_r | 9.81 | 687 | 107 | 580 | ok |
+| xin.xmtail | 72.52 | 295 | 107 | 188 | ok |
+| xin.xm1 | 36.33 | 922 | 88 | 833 | ok |
+| xin.xm2 | 36.20 | 928 | 88 | 840 | ok |
+| xin.xmf1 | 80.10 | 237 | 179 | 59 | ok |
+| xin.xmf2 | 79.95 | 232 | 179 | 53 | ok |
+| xout.xmc1 | 43.77 | 667 | 108 | 559 | ok |
+| xout.xmc2 | 43.75 | 165 | 110 | 55 | ok |
+| xout.xmmc1 | 43.77 | 444 | 111 | 332 | ok |
+| xout.xmm1 | 43.77 | 243 | 186 | 58 | ok |
+| xout.xmmc2 | 43.75 | 233 | 113 | 120 | ok |
+| xout.xmm2 | 43.75 | 240 | 186 | 54 | ok |
+| xout.xmab | 43.75 | 721 | 75 | 646 | ok |
+| xout.xmps | 0.76 | 23 | 62 | -39 | comparator |
 | xout.xmmin | 0.76 | 1677 | 114 | 1563 | comparator |
 | xout.xminvp | 0.00 | 1700 | 54 | 1646 | comparator |
 | xout.xminvn | 0.00 | 0 | 764 | -764 | comparator |
-| xout.xmx | 0.00 | 714 | 55 | 660 | comparator |
-| xout.xmp | 105.01 | 799 | 76 | 723 | ok |
-| xout.xmn | 105.01 | 900 | 109 | 792 | ok |
-| tail: xin.xmtail | 62.03 | design 60 uA | | +3 % | ok |
-| folding sources: xin.xmf1 | 69.30 | design 70 uA | | -1 % | ok |
-| folding sources: xin.xmf2 | 69.09 | design 70 uA | | -1 % | ok |
-| summing branches: xout.xmc1 | 38.18 | design 40 uA | | -5 % | ok |
-| summing branches: xout.xmc2 | 38.17 | design 40 uA | | -5 % | ok |
-| bias branches: xbias.xmsink_p | 9.91 | design 10 uA | | -1 % | ok |
-| bias branches: xbias.xmsink_pc | 9.76 | design 10 uA | | -2 % | ok |
-| bias branches: xbias.xmsrc_nc | 9.77 | design 10 uA | | -2 % | ok |
+| xout.xmx | 0.00 | 721 | 55 | 666 | comparator |
+| xout.xmp | 143.19 | 800 | 76 | 724 | ok |
+| xout.xmn | 143.20 | 900 | 105 | 795 | ok |
+| tail: xin.xmtail | 72.52 | design 70 uA | | +4 % | ok |
+| folding sources: xin.xmf1 | 80.10 | design 80 uA | | +0 % | ok |
+| folding sources: xin.xmf2 | 79.95 | design 80 uA | | -0 % | ok |
+| summing branches: xout.xmc1 | 43.77 | design 45 uA | | -3 % | ok |
+| summing branches: xout.xmc2 | 43.75 | design 45 uA | | -3 % | ok |
+| bias branches: xbias.xmsink_p | 9.94 | design 10 uA | | -1 % | ok |
+| bias branches: xbias.xmsink_pc | 9.83 | design 10 uA | | -2 % | ok |
+| bias branches: xbias.xmsrc_nc | 9.81 | design 10 uA | | -2 % | ok |
 | bias branches: xbias.xmn_r | 9.88 | design 10 uA | | -1 % | ok |
-| output quiescent: xout.xmn | 105.01 | design 100 uA | | +5 % | ok |
+| output quiescent: xout.xmn | 143.20 | design 140 uA | | +2 % | ok |
 
-misses: 2
+misses: 0
