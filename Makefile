@@ -22,11 +22,19 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# every configuration in signoff/, whole; the included limits file is not one
+# every configuration in signoff/, whole; the included limits files are not configurations.
+# every run is printed, then each configuration's verdict line again at the end
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    signoff run $$config > $$log 2>&1 || status=1; \
+	    cat $$log; \
+	done; \
+	echo; echo "verdicts:"; \
+	for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # each leaf is drawn by its own script into build/gds/CELL.gds, then the whole track-and-hold from them
 layout:

@@ -13,21 +13,21 @@ xdelay1pb delay1_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 
 xdelay1pa delay1 track delay1_up vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdelay1na delay1 track delay1_down vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdelay1nb delay1_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xsharp1n track_d delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsharp1p track_d delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay2pb delay2_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xdelay2pa delay2 track_d delay2_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdelay2na delay2 track_d delay2_down vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdelay2nb delay2_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xsharp2n track_dd delay2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsharp2p track_dd delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdelay3pb delay3_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdelay3pa delay3 track_dd delay3_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay3na delay3 track_dd delay3_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay3nb delay3_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, holds the capacitor bottom through the turn-on charge sharing
-xcdelay3 delay3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdelay3 delay3 vss sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
 xsharp3n track_ddd delay3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsharp3p track_ddd delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsharp4n discharge track_ddd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -68,13 +68,15 @@ xpull1 cascode_source discharge pull_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.1
 xpull2 pull_stack track_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * edge decoupling
-* these keep the gate-drain kicks of the clock edges from pushing the nets past the rails.
-xctrack_b track_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xctrack_d track_d vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xctrack_dd track_dd vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xctrack_ddd track_ddd vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xccascode_source cascode_source vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcboost_up boost_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* the clock edges still kick these nets up to about 30 mV past the rails through the gate-drain
+* capacitance at ff, 1.9 v. twice this area only brings that to about 25 mV and slows the
+* turn-off by another 0.5 ns.
+xctrack_b track_b vss sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
+xctrack_d track_d vss sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
+xctrack_dd track_dd vss sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
+xctrack_ddd track_ddd vss sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
+xcdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
+xccascode_source cascode_source vss sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
+xcboost_up boost_up vss sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
 
 .ends bootstrap_switch

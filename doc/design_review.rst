@@ -205,8 +205,13 @@ extracted flat).
      - medium
      - Stress peaks 1.94 V at ff, 1.9 V, and the reset switch's boost device
        opens together with the pull-down.
-     - See the stress entry in signoff/pending and runs/stress.md.
-     - Stress run (make run-stress, schematic).
+     - Edge-decoupling and delay capacitors of the bootstrap switch doubled in
+       area. A reset turn-off with the boost device opening first was tried
+       and taken back, because it cost 4.5 dB of SFDR at tt.
+     - Stress run (runs/stress.md, schematic, now with the reset switch's
+       devices): bootstrap switch 1.936 and 1.935 V, reset switch 2.24 V
+       (gate to out while out returns from a 0.4 V held value). Not met;
+       listed as review-stress in signoff/pending.
    * - V5
      - medium
      - Two MIM capacitors in sampling_network are under the 2 um minimum.

@@ -201,3 +201,35 @@ nfets, so the dummies sit on their own diffusion. A tail split into 13 fingers
 left one drain stripe off its rail (LVS), so it is 14 fingers of 6.5 um. In
 the top level two wires meeting at a corner left a 0.2 um notch in metal 3
 (KLayout m3.1), so every wire now ends square by half its width.
+
+Switch stress at ff, 1.9 V
+--------------------------
+
+Doubling the delay-chain widths raised the bootstrap switch's peak from 1.938
+to 1.946 V (``make run-stress``), because sharper edges drive more current
+through each gate-drain capacitance into the net that a partner transistor is
+still holding. Twice the area on every edge-decoupling and delay capacitor
+brought it to 1.936 V at -40 C and 1.935 V at 105 C, and four times the area
+only to about 1.925 V at the cost of another 0.5 ns of turn-off, which the
+5 ns gap between hold and track cannot spare at ss_cold. A kick from a 0.3 ns
+phase edge is never zero, so the bound of vdd stays open.
+
+The new reset stress bench (``benches/blocks/reset_stress.sp``, the whole
+track-and-hold) showed a larger fault: the reset switch closes onto the held
+output with its gate already boosted from the private vcm copy, so with a held
+output of 0.4 V its gate-to-source voltage reaches 2.24 V and stays above
+1.9 V for about 60 ns while the op-amp brings out back to vcm. The fix needs a
+lower or a later boost and is open in signoff/pending.
+
+Later reset pull-down and SFDR
+------------------------------
+
+A reset turn-off in which the boost device opens before the gate pull-down
+(the boost pull-up split into two pfets on reset_d and reset_dd, the pull-down
+moved to a buffered reset_delay3) opened the boost device 0.12 to 0.32 ns
+first, but SFDR at tt with every leaf drawn fell from 86.5 to 82.0 dB
+(``signoff sim signoff/rietrackhold.toml tone --corner tt``), with HD2
+setting it. The change was taken back: with the capacitor bottom collapsed
+first, the gate is near 1.6 V when the pull-down starts, so the protecting
+cascode sees no boosted voltage either way. The order stays open in
+signoff/pending.

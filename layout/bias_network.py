@@ -5,13 +5,13 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import magic
+from common import load, read_schematic, snap
 
 CELL = "bias_network"
 SCHEMATIC = f"cells/{CELL}.spice"
 OUTPUT = f"build/gds/{CELL}.gds"
 WORK = f"build/layout/{CELL}"
 
-GRID = 0.005
 
 LAYER = {
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
@@ -47,23 +47,6 @@ TRACK = 0.4
 PITCH = 0.8
 STUB = 0.34
 DROP = 0.6
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def read_schematic(path):
-    devices = {}
-    for line in open(path):
-        line = line.split("$")[0].strip()
-        if not line.lower().startswith("x"):
-            continue
-        words = line.split()
-        parameters = dict(word.split("=") for word in words if "=" in word)
-        names = [word for word in words if "=" not in word]
-        devices[names[0]] = (names[1:-1], names[-1], parameters)
-    return devices
 
 
 def group(devices, name):
@@ -150,15 +133,6 @@ class Device:
         else:
             self.stripes, self.pads = [], []
             self.terminals = boxes(inner, dbu)
-
-
-def load(layout, path, name):
-    source = db.Layout()
-    source.read(path)
-    cell = layout.create_cell(f"{CELL}_{name}")
-    cell.copy_tree(source.top_cell())
-    cell.flatten(-1, True)
-    return cell
 
 
 def body_exit(drawing, device, net):
@@ -268,7 +242,7 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
-    cells = {name: load(layout, paths[f"{CELL}_{name}"], name) for name in groups}
+    cells = {name: load(layout, paths[f"{CELL}_{name}"], name, CELL) for name in groups}
     exits = []
     drops = []
 

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import klayout.db as db
@@ -7,6 +6,7 @@ import klayout.db as db
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import magic
+from common import Drawing, body_exit, boxes, mos_exits, read_schematic, snap
 
 CELL = "bootstrap_switch"
 SCHEMATIC = f"cells/{CELL}.spice"
@@ -41,7 +41,6 @@ CAPACITORS_LEFT = [
 ]
 CAPACITORS_RIGHT = ["xcboost2", "xcboost"]
 
-GRID = 0.005
 GAP = 1.7
 SPACE = 0.5
 TRACK = 0.4
@@ -61,23 +60,6 @@ LAYER = {
 }
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def read_schematic(path):
-    devices = {}
-    for line in open(path):
-        line = line.split("$")[0].strip()
-        if not line.lower().startswith("x"):
-            continue
-        words = line.split()
-        parameters = dict(word.split("=") for word in words if "=" in word)
-        names = [word for word in words if "=" not in word]
-        devices[names[0]] = (names[1:-1], names[-1], parameters)
-    return devices
-
-
 def generator_of(name, model, parameters):
     kind = model.replace("sky130_fd_pr__", "")
     if kind in ("nfet_01v8", "pfet_01v8"):
@@ -92,23 +74,6 @@ def generator_of(name, model, parameters):
     raise ValueError(f"no generator for {name} ({model})")
 
 
-class Drawing:
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.index = {key: layout.layer(*value) for key, value in LAYER.items()}
-
-    def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.index[layer]).insert(
-            db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
-
-    def centred(self, layer, x, y, width, height):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def region(self, cell, layer, trans):
-        return db.Region(cell.begin_shapes_rec(self.index[layer])).transformed(trans)
-
-
 def place_device(drawing, name, path, x, y, align_top=False):
     source = db.Layout()
     source.read(path)
@@ -120,55 +85,6 @@ def place_device(drawing, name, path, x, y, align_top=False):
     trans = db.DCplxTrans(1, 0, False, snap(x - box.left), snap(dy))
     drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell, trans.to_itrans(drawing.layout.dbu)
-
-
-def boxes(region, dbu):
-    return [polygon.bbox().to_dtype(dbu) for polygon in region.merged().each()]
-
-
-def mos_exits(drawing, cell, trans, nets):
-    dbu = drawing.layout.dbu
-    m1 = drawing.region(cell, "m1", trans)
-    diff = drawing.region(cell, "diff", trans)
-    tap = drawing.region(cell, "tap", trans)
-    poly = drawing.region(cell, "poly", trans)
-    ring = tap.bbox().to_dtype(dbu)
-    centre = diff.bbox().to_dtype(dbu).center().y
-    drain, gate, source, body = nets
-    exits = []
-
-    # source and drain stripes
-    stripes = sorted(boxes(m1.interacting(diff), dbu), key=lambda item: item.left)
-    for number, stripe in enumerate(stripes):
-        x, y = snap(stripe.center().x), snap(stripe.center().y)
-        exits.append((drain if number % 2 == 0 else source, x, y, "m1"))
-
-    # gate pads joined by straps on both sides of the stripes
-    pads = boxes(m1.interacting(poly).not_interacting(diff).not_interacting(tap), dbu)
-    x_gate = ring.right + 0.45
-    straps = []
-    for side in (True, False):
-        group = [pad for pad in pads if (pad.center().y > centre) == side]
-        if group:
-            left = min(pad.left for pad in group)
-            bottom = min(pad.bottom for pad in group)
-            top = max(pad.top for pad in group)
-            drawing.box("m1", left, bottom, x_gate + 0.15, top)
-            straps.append((bottom, top))
-    low = min(strap[0] for strap in straps)
-    high = max(strap[1] for strap in straps)
-    drawing.box("m1", x_gate - 0.15, low, x_gate + 0.15, high)
-    exits.append((gate, x_gate, snap((straps[0][0] + straps[0][1]) / 2), "m1"))
-
-    exits.append(body_exit(drawing, m1, tap, ring, body))
-    return exits
-
-
-def body_exit(drawing, m1, tap, ring, net):
-    guard = min(boxes(m1.interacting(tap), drawing.layout.dbu), key=lambda item: item.bottom)
-    x_body = ring.left - 0.45
-    drawing.box("m1", x_body - 0.15, guard.bottom, guard.left + 0.1, guard.top)
-    return (net, x_body, snap(guard.center().y), "m1")
 
 
 def resistor_exits(drawing, cell, trans, nets):
@@ -205,27 +121,6 @@ def capacitor_exits(drawing, cell, trans, nets):
     ]
 
 
-def write_abstract():
-    # magic turns the port texts into pins and hides the rest under obstructions
-    os.makedirs(os.path.dirname(ABSTRACT), exist_ok=True)
-    with open(os.path.join(WORK, "abstract.tcl"), "w") as handle:
-        handle.write("\n".join([
-            f"gds read {os.path.abspath(OUTPUT)}",
-            f"load {CELL}",
-            f"lef write {os.path.abspath(ABSTRACT)} -hide",
-            "quit -noprompt",
-        ]) + "\n")
-    if os.path.exists(ABSTRACT):
-        os.remove(ABSTRACT)
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", magic.MAGICRC, "abstract.tcl"],
-        cwd=WORK, capture_output=True, text=True)
-    with open(os.path.join(WORK, "abstract.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if not os.path.exists(ABSTRACT):
-        raise RuntimeError(f"magic wrote no {ABSTRACT}, see {WORK}/abstract.log")
-
-
 def main():
     devices = read_schematic(SCHEMATIC)
     listed = LOGIC + SWITCH + CAPACITORS_LEFT + CAPACITORS_RIGHT
@@ -243,7 +138,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
-    drawing = Drawing(layout, top)
+    drawing = Drawing(layout, top, LAYER)
 
     def nets_of(names):
         found = []
@@ -348,7 +243,7 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    write_abstract()
+    magic.abstract(WORK, OUTPUT, CELL, ABSTRACT)
     box = top.dbbox()
     print(f"{OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {len(nets)} tracks")
 

@@ -5,12 +5,12 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import magic
+from common import load, snap
 
 CELL = "input_stage"
 OUTPUT = f"build/gds/{CELL}.gds"
 WORK = f"build/layout/{CELL}"
 
-GRID = 0.005
 
 LAYER = {
     "nsdm": (93, 44), "psdm": (94, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
@@ -68,10 +68,6 @@ INN_RAIL = 0.34
 INP_X = 23.65
 FOLD_A_X = 29.95
 STRAP = 0.5
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Drawing:
@@ -153,15 +149,6 @@ class Device:
         self.bottom_pads = [pad for pad in pads if pad.center().y < centre]
         self.terminals = boxes(inner) if diff.is_empty() and not poly.is_empty() else []
         self.box = self.ring if not tap.is_empty() else cell.dbbox().transformed(self.trans)
-
-
-def load(layout, path, name):
-    source = db.Layout()
-    source.read(path)
-    cell = layout.create_cell(f"{CELL}_{name}")
-    cell.copy_tree(source.top_cell())
-    cell.flatten(-1, True)
-    return cell
 
 
 def region_of(layout, cell, layer):
@@ -257,7 +244,7 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
-    cells = {name: load(layout, paths[f"{CELL}_{name}"], name) for name, _, _ in DEVICES}
+    cells = {name: load(layout, paths[f"{CELL}_{name}"], name, CELL) for name, _, _ in DEVICES}
 
     # input pair, two rows sharing the ring between them
     guard = guard_cell(layout, cells["pair_ring"])

@@ -43,3 +43,23 @@ def generate(folder, devices):
             raise RuntimeError(f"magic wrote no {path}, see {folder}/magic.log")
         paths[name] = path
     return paths
+
+
+def abstract(folder, gds, cell, lef):
+    """Write a LEF of the cell in gds: Magic turns the port texts into pins and hides the rest under obstructions."""
+    os.makedirs(os.path.dirname(lef), exist_ok=True)
+    with open(os.path.join(folder, "abstract.tcl"), "w") as handle:
+        handle.write("\n".join([
+            f"gds read {os.path.abspath(gds)}",
+            f"load {cell}",
+            f"lef write {os.path.abspath(lef)} -hide",
+            "quit -noprompt",
+        ]) + "\n")
+    if os.path.exists(lef):
+        os.remove(lef)
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "abstract.tcl"],
+                         cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "abstract.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if not os.path.exists(lef):
+        raise RuntimeError(f"magic wrote no {lef}, see {folder}/abstract.log")

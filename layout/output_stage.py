@@ -1,11 +1,11 @@
 import os
-import subprocess
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import magic
+from common import boxes, read_schematic, snap
 
 CELL = "output_stage"
 SCHEMATIC = f"cells/{CELL}.spice"
@@ -45,7 +45,6 @@ SPACED = {"gn": 1.0}
 LEFT_PORTS = ["fold_a", "fold_b", "vdd", "vss"]
 RIGHT_PORTS = ["pcas", "ncas", "nbias", "ab_n"]
 
-GRID = 0.005
 GAP = 1.7
 PITCH = 0.9
 TRACK = 0.4
@@ -60,23 +59,6 @@ LAYER = {
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "m3_label": (70, 5), "m3_pin": (70, 16),
 }
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def read_schematic(path):
-    devices = {}
-    for line in open(path):
-        line = line.split("$")[0].strip()
-        if not line.lower().startswith("x"):
-            continue
-        words = line.split()
-        parameters = dict(word.split("=") for word in words if "=" in word)
-        names = [word for word in words if "=" not in word]
-        devices[names[0]] = (names[1:-1], names[-1], parameters)
-    return devices
 
 
 def generator_of(name, model, parameters):
@@ -131,10 +113,6 @@ def place(drawing, cell, x, y, mirror=False, align_top=False):
     trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, snap(x - box.left), snap(dy))
     drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return trans.to_itrans(drawing.layout.dbu)
-
-
-def boxes(region, dbu):
-    return [polygon.bbox().to_dtype(dbu) for polygon in region.merged().each()]
 
 
 def body_exit(drawing, m1, tap, ring, net, mirror):
@@ -223,28 +201,6 @@ def first_fit(spans):
             levels.append([(left, right)])
             level_of[net] = len(levels) - 1
     return level_of, len(levels)
-
-
-def write_abstract():
-    # magic turns the pin texts into ports and hides everything else under obstructions
-    os.makedirs(os.path.dirname(ABSTRACT), exist_ok=True)
-    script = os.path.join(WORK, "abstract.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join([
-            f"gds read {os.path.abspath(OUTPUT)}",
-            f"load {CELL}",
-            f"lef write {os.path.abspath(ABSTRACT)} -hide",
-            "quit -noprompt",
-        ]) + "\n")
-    if os.path.exists(ABSTRACT):
-        os.remove(ABSTRACT)
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", magic.MAGICRC, "abstract.tcl"],
-        cwd=WORK, capture_output=True, text=True)
-    with open(os.path.join(WORK, "abstract.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if not os.path.exists(ABSTRACT):
-        raise RuntimeError(f"magic wrote no {ABSTRACT}, see {WORK}/abstract.log")
 
 
 def main():
@@ -406,7 +362,7 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    write_abstract()
+    magic.abstract(WORK, OUTPUT, CELL, ABSTRACT)
     box = top.dbbox()
     print(f"{OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {count} track levels")
 

@@ -238,7 +238,6 @@ def main():
     channel = outputs.box.right
     nets = ["ncas", "nbias", "ab_n", "pcas", "pbias", "iref", "vdd", "vss"]
     bias_column = {net: snap(channel + 1.5 + 1.5 * number) for number, net in enumerate(nets)}
-    bias_left = bias.box.left
 
     def into_bias(net):
         x, y = bias_column[net], bias.port(net)[1]

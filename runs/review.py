@@ -174,11 +174,16 @@ def damping(pm):
 
 
 def stress():
-    jobs = [(CONFIG, "bootstrap_stress", "ff_cold", "stress"), (CONFIG, "bootstrap_stress", "ff_cold", "stress105", "temp=105")]
-    results = parallel(jobs)
-    rows = ["| run | stress_max_v | limit (vdd) |", "|---|---|---|"]
-    for label, values in zip(["ff, 1.9 V, -40 C", "ff, 1.9 V, 105 C"], results):
-        rows.append(f"| {label} | {cell(values if isinstance(values, Exception) else values.get('stress_max_v'), '{:.3f}')} | 1.9 |")
+    cells = {"bootstrap_switch": "bootstrap_stress", "sampling_network, reset switch": "reset_stress"}
+    temperatures = {"ff, 1.9 V, -40 C": ("stress", None), "ff, 1.9 V, 105 C": ("stress105", "temp=105")}
+    results = []
+    for bench in cells.values():
+        results += parallel([(CONFIG, bench, "ff_cold", tag, at) for tag, at in temperatures.values()])
+    results = iter(results)
+    rows = ["| cell | run | stress_max_v | limit (vdd) |", "|---|---|---|---|"]
+    for name in cells:
+        for label in temperatures:
+            rows.append(f"| {name} | {label} | {cell(value(next(results), 'stress_max_v'), '{:.3f}')} | 1.9 |")
     write("stress", rows)
 
 

@@ -50,10 +50,18 @@ meas tran track_edge when v(track)=half fall=1 from=1400n
 meas tran gate_edge when v(xdut.gate)=0.3 fall=1 from=1400n
 let gate_low = (gate_edge - track_edge) * 1e9
 
+* turn-off order, the boost device taken as open below 0.5 V source-gate and the
+* pull-down as started above 0.4 V on its gate
+let boost_drive = v(xdut.boost_top) - v(xdut.boost_gate)
+meas tran boost_off when boost_drive=0.5 fall=1 from=1400n
+meas tran pull_on when v(xdut.discharge)=0.4 rise=1 from=1400n
+let boost_lead = (pull_on - boost_off) * 1e9
+
 let supply = v(vdd)[0]
 let margin = supply - worst
 echo "stress_max_v = $&worst"
 echo "stress_margin_v = $&margin"
 echo "gate_low_ns = $&gate_low"
+echo "boost_lead_ns = $&boost_lead"
 .endc
 .end
