@@ -41,10 +41,12 @@ extracted flat).
        low-threshold gate is off at ss, -40 C.
      - The reset switch is a bootstrapped 2.5/0.15 um nfet. Its injection is
        signal independent (about 1.0 to 1.4 mV, mean).
-     - function row: 1.08 to 1.58 mV over the corners (limit 5 mV). offset
-       row: 0.004 mV sigma over 30 samples. loop_track prints the reset switch
-       at 190 to 496 ohm. Crossings (runs/crossings.md) keep the function
-       error under 2 mV.
+     - function row (extracted leaves): 0.51 to 1.42 mV over the corners
+       (limit 5 mV). offset row: 0.018 mV sigma over 30 samples. loop_track
+       prints the reset switch at 217 to 522 ohm. Crossings
+       (runs/crossings.md, extracted leaves) keep the function error under
+       1.3 mV, and 30 mismatch seeds at ss_hot and ff_cold spread it by at
+       most 0.029 mV sigma (runs/mismatch.md).
    * - R3
      - high
      - A model fitted from static held values misses the input switch's
@@ -71,8 +73,8 @@ extracted flat).
      - loop_hold and noise set x from out through a level source and a
        noiseless 1 Gohm resistor, and loop_hold fails when out misses its
        level by 10 mV.
-     - phase_margin row: 67.2 to 69.5 deg over the corners, out at 0.4, 0.9
-       and 1.4 V.
+     - phase_margin row (extracted leaves): 67.5 to 69.3 deg over the
+       corners, out at 0.4, 0.9 and 1.4 V.
    * - R6
      - medium
      - A track operating point finds the boosted gates near 0.8 V, so the
@@ -81,8 +83,9 @@ extracted flat).
        iteration sets to the gate's transient level. A 10 Gohm aid could not
        hold it: the gate leaks about 1 nA at 105 C. loop_track fails when the
        input path lies outside 100 to 150 ohm.
-     - phase_margin_track row: 63.3 to 65.8 deg. Input path 101 to 145 ohm
-       over corners and levels. A 10 mV step in track at ss_hot overshoots by
+     - phase_margin_track row (extracted leaves): 62.1 to 64.1 deg. Input
+       path 101 to 144 ohm over corners and levels, from a 1 MHz drive of the
+       input. A 10 mV step in track at ss_hot overshoots by
        1.2 %, below the 6.1 % that a second-order loop with the logged 63.3 deg
        would give, so the reported margin is not optimistic
        (runs/track_step.md). The aids carry no noise, so the 1 and 10 Gohm
@@ -94,7 +97,8 @@ extracted flat).
        same input.
      - tests/test_settling.py holds the three synthetic cases (0.55 mV with
        tau = 26 ns and a 1 mV tail with tau = 300 ns fail, 0.45 mV passes).
-       settling row: 0.150 mV at ss_hot, both directions printed.
+       settling row (extracted leaves): 0.136 mV worst, both directions
+       printed.
    * - R8
      - medium
      - No p-substrate bootstrap keeps every terminal pair within vdd, and the
@@ -119,7 +123,7 @@ extracted flat).
      - At the fold nodes the in-phase gain is near one, so C_NM does nothing.
      - C_NM joins the pair drains, which sit 10 kohm above the fold nodes, so
        the in-phase gain is near two. C_NM is 98 fF each.
-     - C_NM sweep (runs/cnm.md): the capacitance at x falls from 243 to 55 fF
+     - C_NM sweep (runs/cnm.md, schematic, recorded with the first cut): the capacitance at x falls from 243 to 55 fF
        at ss_hot and from 259 to 127 fF at ff_cold, and stays positive at
        ff_cold. The settling error at ss_hot falls from 0.500 to 0.152 mV.
        Twice the size over-compensates (-124 fF at ss_hot) and four times
@@ -127,18 +131,20 @@ extracted flat).
    * - R11
      - medium
      - Folding sources below the tail collapse a fold node at the hold edge.
-     - Each folding source carries the tail plus 10 uA (70 uA).
-     - Fold-node run (runs/fold_edge.md): fold nodes stay above 1.24 V at
-       ss_hot and ss_cold; the thinner branch keeps 2.9 uA at ss_hot and
-       0.8 uA at ss_cold. settling row at ss_hot: 0.150 mV.
+     - Each folding source carries the tail plus 10 uA (80 uA).
+     - Fold-node run (runs/fold_edge.md, schematic, recorded with the first
+       cut): fold nodes stay above 1.24 V at ss_hot and ss_cold; the thinner
+       branch keeps 2.9 uA at ss_hot and 0.8 uA at ss_cold. settling row
+       (extracted leaves): 0.136 mV worst.
    * - R12
      - medium
      - Four in-phase SFDR terms at -70 dBc sum to -58 dBc.
      - The tone bench prints every harmonic bin. The four terms were not
        separated; their sum is judged by the sfdr row.
-     - sfdr row: 89.1 dB at ss_hot, worst of the four corners (98.6 dB at
-       ff_cold). The hold loop gain at 1 kHz is 76 to 80 dB over the corners
-       and the three output levels.
+     - sfdr row (extracted leaves): 81.9 dB at ss_cold, worst of the four
+       corners; sfdr_extracted (whole, extracted): 82.9 dB at ss_cold. HD2 sets
+       both. The hold loop gain at 1 kHz is 77 to 81 dB over the corners and
+       the three output levels.
    * - S1
      - high
      - The whole track-and-hold is never drawn, so wiring between the leaves

@@ -54,22 +54,24 @@ Noise is an estimate from .noise.
 
 | Row | Limit | Worst | Corner of the worst | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 79.5 dB | ss_cold | 79.5 to 87.0 dB | whole, extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.126 mV | ss_cold | 0.079 to 0.126 mV | whole, extracted |
+| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 82.9 dB | ss_cold | 82.9 to 86.3 dB | whole, extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.133 mV | ss_hot | 0.074 to 0.133 mV | whole, extracted |
 | SFDR at tt (stretch) | at least 70 dB | 86.3 dB | tt | | whole, extracted |
 | held output minus input at tt | at most 5 mV | 0.98 mV | tt | | whole, extracted |
-| SFDR | at least 62 dB | 82.0 dB | ss_cold | 82.0 to 86.5 dB | leaves extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.135 mV | ss_cold | 0.075 to 0.135 mV | leaves extracted |
+| SFDR | at least 62 dB | 81.9 dB | ss_cold | 81.9 to 86.4 dB | leaves extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.136 mV | ss_cold | 0.076 to 0.136 mV | leaves extracted |
 | phase margin in hold, 2 pF load | at least 55 deg | 67.5 deg | ss_cold | 67.5 to 69.3 deg | leaves extracted |
-| phase margin in track | at least 45 deg | 62.1 deg | ss_hot | 62.1 to 64.0 deg | leaves extracted |
-| offset sigma, 30 mismatch samples | at most 2 mV | 0.022 mV | tt | | leaves extracted |
+| phase margin in track | at least 45 deg | 62.1 deg | ss_hot | 62.1 to 64.1 deg | leaves extracted |
+| offset sigma, 30 mismatch samples | at most 2 mV | 0.018 mV | tt | | leaves extracted |
 | output noise in hold (estimate) | at most 150 uV | 133.6 uV | ss_hot | 108.4 to 133.6 uV | leaves extracted |
-| power at tt and 2 MS/s | at most 1.2 mW | 0.637 mW | tt | | leaves extracted |
-| held output minus input, five levels | at most 5 mV | 1.41 mV | ff_cold | 0.51 to 1.41 mV | leaves extracted |
-| third sample after a 5 us supply ramp | at most 5 mV | 1.24 mV | ff_cold | 0.40 to 1.24 mV | leaves extracted |
+| power at tt and 2 MS/s | at most 1.2 mW | 0.639 mW | tt | | leaves extracted |
+| held output minus input, five levels | at most 5 mV | 1.42 mV | ff_cold | 0.51 to 1.42 mV | leaves extracted |
+| third sample after a 5 us supply ramp | at most 5 mV | 1.23 mV | ff_cold | 0.40 to 1.23 mV | leaves extracted |
 
 The step settles to 0.5 mV within 147 ns at every corner (whole, extracted)
-and slews at 5.35 V/us or more. The planted layout fault (the hold wire run
+and slews at 5.35 V/us or more. Over the 30 mismatch seeds at ss_hot and
+ff_cold the held error at 0.4, 0.9 and 1.4 V spreads by at most 0.029 mV
+sigma (`make run-mismatch`, runs/mismatch.md, leaves extracted). The planted layout fault (the hold wire run
 across the sampling capacitor) moves the held output at tt to 21 mV and is
 caught. The model rows (model agreement, model SNDR) are not measured: the
 model is not built yet. What is open stands in signoff/pending, which CI
@@ -89,7 +91,7 @@ loop_track, offset, noise, power, function, startup). `make runs` repeats the
 design-review runs, which write their results under runs/ (`make run-wiring`
 records the extracted wiring against the layout budgets). `make char` prints
 the gm/ID look-up of the kit's devices. The last clean-clone run of .ci/run
-took 21 minutes of wall time on 8 cores.
+took 28 minutes of wall time on 8 cores, while another simulation run shared the machine.
 
 ## Tools
 

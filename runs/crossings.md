@@ -1,8 +1,8 @@
-Written by runs/review.py (make run-crossings) from simulations of the schematic.
+Written by runs/review.py (make run-crossings) from simulations with every leaf extracted from its layout.
 
 | corner | function.error_mv | loop_hold.pm_deg | loop_track.pm_deg | step.settle_error_mv | switch_ron.ron_max_ohm | injection.inject_mv_max |
 |---|---|---|---|---|---|---|
-| ss_cold | 1.076 | 67.155 | 63.913 | 0.082 | 137.004 | 1.009 |
-| ff_hot_low | 1.561 | 69.247 | 64.273 | 0.043 | 113.595 | 1.411 |
-| ff_slow_passives | 1.260 | 68.430 | 65.570 | 0.101 | 138.282 | 1.145 |
-| ss_fast_passives | 1.460 | 67.780 | 62.816 | 0.039 | 109.551 | 1.371 |
+| ss_cold | 0.785 | 67.467 | 62.668 | 0.136 | 137.304 | -0.433 |
+| ff_hot_low | 0.754 | 69.133 | 62.428 | 0.077 | 114.150 | -0.642 |
+| ff_slow_passives | 1.219 | 68.252 | 64.266 | 0.103 | 138.369 | -0.885 |
+| ss_fast_passives | 0.627 | 68.225 | 61.163 | 0.053 | 109.804 | -0.550 |

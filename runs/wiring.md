@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-wiring) from the extracted layout.
+Written by runs/review.py (make run-wiring) from Magic's extraction of the drawn track-and-hold.
 
 | net | to | extracted (fF) | budget (fF) | verdict |
 |---|---|---|---|---|
