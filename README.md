@@ -77,6 +77,9 @@ caught. The model rows (model agreement, model SNDR) are not measured: the
 model is not built yet. What is open stands in signoff/pending, which CI
 prints.
 
+The picture below is drawn by `make main` from the tone bench at tt with every leaf
+extracted (signoff/rietrackhold.toml).
+
 ![held output and spectrum at tt](doc/tone_tt.png)
 
 ## Use
