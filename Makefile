@@ -1,12 +1,16 @@
 CONFIG := signoff/rietrackhold.toml
 CORNER ?= tt
 BENCHES := tone step loop_hold loop_track offset noise power function startup
-REVIEW := noise track_step stress cnm fold crossings coupling mismatch tradeoff wiring
+REVIEW := noise track_step stress cnm fold crossings coupling mismatch tradeoff wiring r3 pz
 SIM = build/signoff/rietrackhold.sim
 LEAVES := bootstrap_switch sampling_network input_stage output_stage bias_network
 PYTHON_EXE ?= python3
 
-.PHONY: main test check pending signoff layout picture char runs run-headroom $(addprefix run-,$(REVIEW)) $(BENCHES) clean
+.PHONY: setup plots main test check pending signoff layout picture char runs run-headroom $(addprefix run-,$(REVIEW)) $(BENCHES) clean
+
+# the python packages that the benches, the model fit, the layout scripts and the tests import
+setup:
+	python3 -m pip install --quiet --no-cache-dir numpy scipy control matplotlib pytest klayout
 
 # tone at the typical corner, its SFDR and a plot of the held output and its spectrum
 main: layout
@@ -49,6 +53,10 @@ picture: layout
 # one bench at one corner: make step CORNER=ss_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the datasheet's curves, each from its own simulation, one after another
+plots: layout
+	for script in tone_ss_cold step_ss_hot loop_hold cnm read_instant; do python3 doc/plots/$$script.py || exit 1; done
 
 char:
 	python3 char/gmid.py

@@ -1,7 +1,7 @@
 .subckt bias_network iref nbias ncas pbias pcas ab_n vdd vss
 
 * class-ab reference stack, fed by iref
-* mab_r replicates the floating control at a third of its width, mn_r the output nfet at a tenth
+* mab_r replicates the floating control at a quarter of its width, mn_r the output nfet at a fifteenth
 xmab_r iref iref nbias vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ab_n filter

@@ -51,9 +51,19 @@ extracted flat).
      - high
      - A model fitted from static held values misses the input switch's
        distortion.
-     - The switch is to enter the model as a tracking error with Ron(vin)
-       from a block run.
-     - Not run: the model is not built yet (signoff/pending).
+     - The model's tracking error is (100 ohm + R_on(u, dvin/dt)) Cs dvin/dt,
+       fitted at each corner to the charge on Cs at 16 sampling instants of a
+       968.75 kHz tone through the whole circuit in track. The static curve is
+       read at the normal phases after a mid-scale sample, and the previous
+       sample's term is fitted from the same levels held twice, because it
+       carries most of the second harmonic at 468.75 kHz.
+     - model_agreement row (leaves extracted): model 87.7 dB against
+       transistors 86.4 dB at tt, 1.3 dB. One-off at 968.75 kHz, 0.9 Vpp
+       (runs/r3.md): the transistors' HD2 falls by 2.3 dB (tt) and 1.8 dB
+       (ss_hot) from 468.75 kHz, while the model's falls by 9.4 dB at tt and
+       rises by 9.6 dB at ss_hot; they differ by 8.4 and 4.2 dB at
+       968.75 kHz. Not met after three recorded attempts (doc/failures.rst);
+       listed as review-r3 in signoff/pending.
    * - R4
      - high
      - With Cm = 2 pF the op-amp noise alone is about 160 uV with kT/C, and a
@@ -115,9 +125,13 @@ extracted flat).
      - Crossover near 8 MHz at tt with 10 pF of Miller capacitance in total.
        The pole of the reset switch, the input path and Cs lies near 100 MHz
        at ss_hot, where the track crossover is 6.8 MHz.
-     - loop_hold at ff_cold 69.5 deg and ss_cold 67.2 deg; loop_track 65.8
-       and 63.9 deg. Extracted runs and the model's .pz wait for the layout
-       and the model.
+     - phase_margin rows (leaves extracted): hold 67.5 to 69.3 deg, track
+       62.15 to 64.1 deg over the corners. The model bench's fit of the closed
+       hold loop (datasheet, behavioural model): a complex pole pair at 15.8
+       (ss_hot) to 24.2 MHz (ff_cold) with Q of 0.55 to 0.59 and a
+       right-half-plane zero at 37 to 65 MHz. ngspice's .pz gave no usable
+       roots for this loop (runs/pz.md), so the poles and zero come from the
+       ac response; listed as model-pz in signoff/pending.
    * - R10
      - medium
      - At the fold nodes the in-phase gain is near one, so C_NM does nothing.
@@ -227,8 +241,13 @@ extracted flat).
    * - V6
      - low
      - The read instant of 240 ns is stated nowhere, and SFDR depends on it.
-     - Belongs to the datasheet, which is not written yet.
-     - Not run; listed under datasheet in signoff/pending.
+     - The datasheet states the timing of the three phases and the read
+       instant, 240 ns after the hold edge and 5 ns before hold falls, and
+       plots SFDR against the read instant at ss_hot.
+     - Read-instant run (runs/read_instant.md, leaves extracted, one tone run
+       at ss_hot sampled again): SFDR 82.4 dB at 180 ns, 83.9 dB at 210 ns
+       and 84.0 dB at 240 ns; 80.2 dB at 170 ns. The 4 dB drop seen on the
+       first cut at 180 ns is now 1.6 dB.
    * - V7
      - low
      - doc/class_ab.rst gives 2.5 pF Miller capacitors and a 0.5 pF filter.

@@ -233,3 +233,51 @@ setting it. The change was taken back: with the capacitor bottom collapsed
 first, the gate is near 1.6 V when the pull-down starts, so the protecting
 cascode sees no boosted voltage either way. The order stays open in
 signoff/pending.
+
+Model fitted to dc levels missed the second harmonic
+----------------------------------------------------
+
+The first model took its static curve from nine dc levels held for 745 ns
+and its input switch from an on-resistance sweep into a 5 kohm load, which
+varies by only 1 ohm over the range. At tt it gave 95 dB of SFDR against
+86.4 dB on transistors. A tone at 93.75 kHz held 97.7 dB on transistors and
+one at 968.75 kHz 88.7 dB, so the second harmonic is not set by the input
+switch's resistance, which would grow with frequency. Held at 0.4 to 1.4 V
+after a 0.9 V sample, the output differs from the same level held after
+itself by up to about 40 uV. The static deck now reads every level after a
+mid-scale sample and after itself, at the normal phases and read instant, and
+the model carries the previous sample's term. With it the model comes within
+1 dB at tt (``model_check``).
+
+At 968.75 kHz and 0.9 Vpp (``make run-r3``, runs/r3.md) the model still
+misses the transistors' second harmonic, which stays near -89 dBc at tt. With
+the input switch from the dc sweep the model gave -107.5 dBc (18.8 dB off).
+The tracking error of the input switch and sampling network with an ideal
+hold buffer, fitted at 16 sampling instants of a 968.75 kHz tone, gave
+-98.2 dBc (9.4 dB off), and the same error taken from the whole circuit in
+track, with the part that does not move with dvin/dt left to the static
+curve, gave -97.1 dBc (8.4 dB off; 4.2 dB at ss_hot). The track phase
+therefore accounts for no more than about -96 dBc at that frequency, and the
+rest is not explained by the model's terms. The last fit is the one in the
+model; the miss is open in signoff/pending.
+
+Probes of a flattened subcell in the model's own decks
+------------------------------------------------------
+
+signoff maps a schematic name such as ``xsample.xflip.gate`` to the extracted
+netlist for the benches it runs, but a command bench includes the netlist as
+it is, and Magic had flattened the flip switch into sampling_network as
+``xflip_gate``. The gate aid of the model's hold decks was therefore tied to a
+new, empty node. At ss_cold the flip switch's real gate decayed in the
+operating point, the hold loop showed a 19 dB peak at 1 MHz and the noise
+estimate read 643 uV. model/fit.py now renames such probes when the netlist
+holds the flattened net, and inlines every included deck so that it can.
+
+Signal source of the static deck with repeated times
+----------------------------------------------------
+
+The static deck's source is written by model/fit.py. Printed to four
+significant figures in seconds, a level's end and the next level's start fell
+on the same time. The times are now written in nanoseconds to a picosecond,
+and tests/test_fit.py checks that every level holds through the track phase
+before its edge.

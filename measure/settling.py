@@ -42,7 +42,10 @@ def settling_time_ns(time, out, edge, long_edge):
 
 
 def slew_v_per_us(time, out, edge, long_edge):
-    final = final_value(time, out, long_edge)
+    return slew_to_final(time, out, edge, final_value(time, out, long_edge))
+
+
+def slew_to_final(time, out, edge, final):
     since, values = _hold_window(time, out, edge)
     start = values[0]
     if abs(final - start) < 50 * timing.SETTLE_BAND:

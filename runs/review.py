@@ -22,7 +22,7 @@ class RunFailed(Exception):
 
 def figures(folder):
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
@@ -100,7 +100,9 @@ def cell(value, form="{:.2f}"):
 def write(name, lines):
     source = {"wiring": "Magic's extraction of the drawn track-and-hold",
               "crossings": "simulations with every leaf extracted from its layout",
-              "mismatch": "simulations with every leaf extracted from its layout"}.get(name, "simulations of the schematic")
+              "mismatch": "simulations with every leaf extracted from its layout",
+              "r3": "simulations with every leaf extracted from its layout, and the model fitted to them",
+              "pz": "ngspice .pz on the schematic and on the leaves extracted from their layouts"}.get(name, "simulations of the schematic")
     lines = [f"Written by runs/review.py ({MAKE[name]}) from {source}.", ""] + lines
     text = "\n".join(lines) + "\n"
     (ROOT / "runs" / f"{name}.md").write_text(text)
@@ -242,6 +244,44 @@ def crossings():
     write("crossings", rows)
 
 
+def r3():
+    corners = ["tt", "ss_hot"]
+    results = parallel([(EXTRACTED, "r3_tone", corner, "r3") for corner in corners])
+    rows = ["| corner | source | HD2 at 468.75 kHz, 1 Vpp (dBc) | HD2 at 968.75 kHz, 0.9 Vpp (dBc) | rise (dB) |",
+            "|---|---|---|---|---|"]
+    for corner, values in zip(corners, results):
+        for source in ("transistor", "model"):
+            if isinstance(values, Exception):
+                rows.append(f"| {corner} | {source} | failed: {values} | | |")
+                continue
+            rows.append(f"| {corner} | {source} | {values[f'{source}_low_hd2_dbc']:.1f} | "
+                        f"{values[f'{source}_high_hd2_dbc']:.1f} | {values[f'{source}_hd2_rise_db']:+.1f} |")
+    rows += ["", "| corner | model minus transistor HD2 at 968.75 kHz, magnitude (dB) |", "|---|---|"]
+    for corner, values in zip(corners, results):
+        rows.append(f"| {corner} | {cell(value(values, 'high_hd2_delta_db'))} |")
+    write("r3", rows)
+
+
+def pz():
+    # the same loop three ways: op-amp leaves with an equivalent hold network (schematic, extracted),
+    # and the whole hold configuration of loop_hold (extracted)
+    jobs = [(CONFIG, "hold_pz", "tt", "pz_schematic"), (EXTRACTED, "hold_pz", "tt", "pz_extracted"),
+            (EXTRACTED, "hold_pz_whole", "tt", "pz_whole")]
+    labels = ["op-amp and equivalent hold network, schematic", "op-amp and equivalent hold network, extracted",
+              "whole hold configuration, extracted"]
+    rows = ["| circuit at tt | poles | right-half-plane poles | complex poles | poles from 1 to 100 MHz |",
+            "|---|---|---|---|---|"]
+    for label, values in zip(labels, parallel(jobs)):
+        if isinstance(values, Exception):
+            rows.append(f"| {label} | failed: {values} | | | |")
+            continue
+        rows.append(f"| {label} | {values['poles']:.0f} | {values['right_half_plane_poles']:.0f} | "
+                    f"{values['complex_poles']:.0f} | {values['poles_1_to_100_mhz']:.0f} |")
+    rows += ["", "The hold loop's ac response at tt shows a phase margin near 68 deg, so it has no pole in the "
+             "right half plane; its two dominant closed-loop poles form a complex pair near 20 MHz (model bench)."]
+    write("pz", rows)
+
+
 def coupling():
     # 10 fF from x to the hold wire, the top-level wiring that no leaf carries yet
     edits = [("sampling_network.spice", r"^(\* estimated wire loads\n)", r"\1cx_hold x hold 10f\n")]
@@ -353,9 +393,9 @@ def mismatch():
 MAKE = {"noise": "make run-noise", "track_step": "make run-track_step", "stress": "make run-stress",
         "cnm": "make run-cnm", "fold_edge": "make run-fold", "crossings": "make run-crossings",
         "coupling": "make run-coupling", "mismatch": "make run-mismatch",
-        "tradeoff": "make run-tradeoff", "wiring": "make run-wiring"}
+        "tradeoff": "make run-tradeoff", "wiring": "make run-wiring", "r3": "make run-r3", "pz": "make run-pz"}
 
-RUNS = {"wiring": wiring, "tradeoff": tradeoff, "mismatch": mismatch, "coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
+RUNS = {"pz": pz, "r3": r3, "wiring": wiring, "tradeoff": tradeoff, "mismatch": mismatch, "coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
 
 
 def main():

@@ -2,7 +2,7 @@
 
 rietrackhold is a single-ended flip-around track-and-hold for the 2 MS/s
 telemetry ADC of a SKY130 power-management chip, at 1.8 V (1.7 to 1.9 V,
--40 to 105 C). A 2 pF MIM sampling capacitor takes the input during track and
+-40 to 105 C). A 2.1 pF MIM sampling capacitor takes the input during track and
 is flipped around the hold buffer during hold, so the held output equals the
 sampled input without a capacitor ratio in the gain. The hold buffer is a
 two-stage op-amp on nfet_01v8 and pfet_01v8: an NMOS pair folded into a
@@ -14,7 +14,7 @@ common-mode voltage and the 10 uA reference come from outside.
 ```
                        track               track_early               hold
                          |                      |                      |
- vin --100 ohm--[bootstrap_switch]--bottom--+--[Cs 2 pF]--x--+--[reset]--+
+ vin --100 ohm--[bootstrap_switch]--bottom--+--[Cs 2.1 pF]--x--+--[reset]--+
                                             |                |           |
                                             +-------[flip]---|-----------+-- out --[ADC 2 pF]
                                                              |           |
@@ -26,7 +26,7 @@ common-mode voltage and the 10 uA reference come from outside.
 | Cell | Contents | Drawn size (um) |
 |---|---|---|
 | bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 147 ohm over corners, drawn), 2.25 pF boost capacitor, ordered turn-off, phase logic | 164 x 69 |
-| sampling_network | Cs (four 1 pF MIM units), bootstrapped reset switch (x to out), flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, phase logic | 339 x 92 |
+| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt), bootstrapped reset switch (x to out), flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, phase logic | 339 x 92 |
 | input_stage | 90/1 um NMOS pair in common centroid, 70 uA tail, 80 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) | 53 x 30 |
 | output_stage | 96/0.5 um folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 550/0.16 um pfet and 180/1 um nfet outputs at about 140 uA, two 5 pF Miller capacitors of four units each | 132 x 84 |
 | bias_network | class-AB reference stack on the iref pin, pfet and cascode biases, bias decoupling | 152 x 94 |
@@ -67,15 +67,21 @@ Noise is an estimate from .noise.
 | power at tt and 2 MS/s | at most 1.2 mW | 0.639 mW | tt | | leaves extracted |
 | held output minus input, five levels | at most 5 mV | 1.42 mV | ff_cold | 0.51 to 1.42 mV | leaves extracted |
 | third sample after a 5 us supply ramp | at most 5 mV | 1.23 mV | ff_cold | 0.40 to 1.23 mV | leaves extracted |
+| model SFDR minus transistor SFDR at tt | at most 3 dB | 1.3 dB | tt | | model, leaves extracted |
+| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.6 dB | ss_hot | 68.6 to 70.2 dB | model |
+| model SFDR (the project's own row) | at least 62 dB | 84.1 dB | ss_cold | 84.1 to 99.6 dB | model |
 
 The step settles to 0.5 mV within 147 ns at every corner (whole, extracted)
 and slews at 5.35 V/us or more. Over the 30 mismatch seeds at ss_hot and
 ff_cold the held error at 0.4, 0.9 and 1.4 V spreads by at most 0.029 mV
 sigma (`make run-mismatch`, runs/mismatch.md, leaves extracted). The planted layout fault (the hold wire run
 across the sampling capacitor) moves the held output at tt to 21 mV and is
-caught. The model rows (model agreement, model SNDR) are not measured: the
-model is not built yet. What is open stands in signoff/pending, which CI
-prints.
+caught, and so are the two planted circuit faults (the nbias diode drawn at
+the class-AB replica's size, caught by the model's SFDR, and the sampling
+network's phases swapped, caught by function_typical). The real-number model
+(model/trackhold.sv) is fitted at every corner from runs of the extracted
+leaves and described in doc/datasheet.rst, the IP's reference manual. What is
+open stands in signoff/pending, which CI prints.
 
 The picture below is drawn by `make main` from the tone bench at tt with every leaf
 extracted (signoff/rietrackhold.toml).
@@ -84,22 +90,28 @@ extracted (signoff/rietrackhold.toml).
 
 ## Use
 
-    make layout   # draws every leaf and the whole track-and-hold into build/gds/
+    make setup    # the Python packages that the benches, the model fit and the tests import
     make test     # the project's tests, the layouts, then signoff run on every configuration in signoff/
 
-`make main` runs the tone bench at tt and draws doc/tone_tt.png; `make picture`
-draws doc/layout.png from the whole layout. `make BENCH CORNER=ss_hot` runs one
-bench at one corner while designing (BENCH is one of tone, step, loop_hold,
-loop_track, offset, noise, power, function, startup). `make runs` repeats the
-design-review runs, which write their results under runs/ (`make run-wiring`
-records the extracted wiring against the layout budgets). `make char` prints
-the gm/ID look-up of the kit's devices. The last clean-clone run of .ci/run
-took 28 minutes of wall time on 8 cores, while another simulation run shared the machine.
+`bash .ci/run` checks the tools, runs `make setup` and then `make test`, as CI
+does. `make layout` draws every leaf and the whole track-and-hold into
+build/gds/, `make main` runs the tone bench at tt and draws doc/tone_tt.png,
+`make picture` draws doc/layout.png, and `make plots` runs the simulations
+behind the datasheet's curves and draws them (doc/plots/). `make BENCH
+CORNER=ss_hot` runs one bench at one corner while designing (BENCH is one of
+tone, step, loop_hold, loop_track, offset, noise, power, function, startup).
+`make runs` repeats the design-review runs, which write their results under
+runs/. `make char` prints the gm/ID look-up of the kit's devices.
+
+The real-number model is model/trackhold.sv; doc/datasheet.rst describes its
+equations and the runs that fit it at each corner.
 
 ## Tools
 
-The project needs ngspice (45 here), Magic, netgen, make, Python 3 with numpy,
-matplotlib, pytest and the klayout module, the SKY130 kit under PDK_ROOT, and
+The project needs ngspice (45 here), Magic, netgen, Icarus Verilog (iverilog
+and vvp, 13 here) for the model, make, Python 3 with numpy, scipy, control
+(python-control, for the model's hold loop), matplotlib, pytest and the
+klayout module, the SKY130 kit under PDK_ROOT, and
 `signoff`, the sign-off command of this project. `signoff run` judges every row
 over the corners and mismatch, and for each drawn cell DRC (the kit's KLayout
 deck and Magic's rules), LVS (Magic and netgen) and extraction. It ends with
