@@ -318,6 +318,12 @@ gm/ID (section 5) for 3.3 V on a 0.35 um process, and its results
 (section 6.2) are open-loop figures at typical into at most 1 pF, over which
 its phase margin falls from 63 to 51 degrees.
 
+The figures below come from the runs named beside them. The headroom,
+fold-node, noise-sweep and C_NM runs under runs/ and the one-device sweeps of
+``make char`` simulate the schematic; the step and loop figures come from the
+sign-off runs with every leaf extracted, and the failure notes
+(doc/failures.rst) name the run behind each of theirs.
+
 Supply and thresholds
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -379,7 +385,7 @@ capacitor is 5 pF, four 25 x 25 um MIM units with their bottom plates on out,
 because the MIM generator of the kit draws no side above 30 um. Noise sets the
 size. On the schematic the noise run found 350 and 251 uV at ss_hot with 1 and
 1.5 pF each, against 150 uV. With 10 pF in total the hold loop crosses over
-near 8 MHz at tt (row R9 of the design review). There is no nulling resistor,
+at 8.9 MHz at tt with the leaves extracted (hold loop curve above). There is no nulling resistor,
 because the contact heads of the resistors added about 50 uV of output noise
 and the right-half-plane zero of section 4.2, at gm2/Cm, lies past 80 MHz.
 

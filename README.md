@@ -104,7 +104,9 @@ tone, step, loop_hold, loop_track, offset, noise, power, function, startup).
 runs/. `make char` prints the gm/ID look-up of the kit's devices.
 
 The real-number model is model/trackhold.sv; doc/datasheet.rst describes its
-equations and the runs that fit it at each corner.
+equations and the runs that fit it at each corner. The last clean-clone run of
+.ci/run (commit 084074f) took 31 minutes of wall time and about 200 CPU-minutes
+on 8 cores, with every configuration at SIGNOFF PASS.
 
 ## Tools
 
