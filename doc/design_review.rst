@@ -30,7 +30,7 @@ extracted flat).
        pfet diodes, pcas with a 28 um poly drop. The class-AB reference stack
        is two nfet drops on the iref pin. The pfet half of the control is
        replaced by a minimum-current comparator (doc/class_ab.rst). Output
-       devices are 400/0.16 um (pfet) and 120/1 um (nfet) in weak inversion.
+       devices are 550/0.16 um (pfet) and 180/1 um (nfet) in weak inversion.
      - Headroom run (runs/headroom.md, schematic): no miss at tt, ss_hot,
        ff_cold, ss_cold and ff, 1.7 V, 105 C; output quiescent current 129 to
        143 uA. loop_hold prints the output level, both gates and the output
@@ -68,7 +68,7 @@ extracted flat).
      - high
      - With Cm = 2 pF the op-amp noise alone is about 160 uV with kT/C, and a
        .noise of x in track counts kT/C twice.
-     - Miller capacitors of 5 pF each, 60/1 um pair, 60 uA tail, degenerated
+     - Miller capacitors of 5 pF each, 90/1 um pair, 70 uA tail, degenerated
        summing mirror, no nulling resistors, filtered bias lines. The noise
        bench sums only the op-amp's devices in each phase and prints its three
        terms.
@@ -177,7 +177,7 @@ extracted flat).
      - high
      - The pfet half of the floating control needs a gate below vss at ss,
        -40 C, and a coupling capacitor does not cure it.
-     - Fixed as the case proposes: the nfet half stays, and a 1/20 copy of
+     - Fixed as the case proposes: the nfet half stays, and a 1/27 copy of
        the output pfet compared with a 0.6 uA sink drives a floating nfet
        through an inverter, with one pfet drop at most.
      - Fold-node run at ss_cold: the output pfet keeps at least 27 uA while
@@ -258,7 +258,8 @@ extracted flat).
      - high
      - The step at ss_hot is slew limited at about 6 V/us and settles 15 ns
        inside the 180 ns instant.
-     - Tail 70 uA with folding sources of 80 uA and a 150 uA output stage;
+     - Tail 70 uA with folding sources of 80 uA and an output stage at about
+       140 uA;
        the step bench prints the settling time to 0.5 mV and the slew rate in
        both directions. The tail of the step came from pcas and ncas kicked
        by the cascode gates, and their decoupling grew to 4 pF each.
