@@ -239,12 +239,15 @@ Model fitted to dc levels missed the second harmonic
 
 The first model took its static curve from nine dc levels held for 745 ns
 and its input switch from an on-resistance sweep into a 5 kohm load, which
-varies by only 1 ohm over the range. At tt it gave 95 dB of SFDR against
-86.4 dB on transistors. A tone at 93.75 kHz held 97.7 dB on transistors and
-one at 968.75 kHz 88.7 dB, so the second harmonic is not set by the input
-switch's resistance, which would grow with frequency. Held at 0.4 to 1.4 V
-after a 0.9 V sample, the output differs from the same level held after
-itself by up to about 40 uV. The static deck now reads every level after a
+varies by only 1 ohm over the range. At tt that first version of the model
+bench (not kept) gave 95 dB of SFDR against 86.4 dB on transistors. A one-off tone at 93.75 kHz (the tone bench with its
+frequency changed, tt, leaves extracted, not kept under runs/) held 97.7 dB on
+transistors, and the one at 968.75 kHz of runs/r3.md 88.7 dB, so the second
+harmonic is not set by the input switch's resistance, which would grow with
+frequency. The held value depends on the sample before it: in the
+sign-off run's model bench at tt the quadratic term of the curve after a
+0.9 V sample is -97.6 uV/V^2 and that of the previous sample +80.8 uV/V^2,
+so the two nearly cancel on dc levels. The static deck now reads every level after a
 mid-scale sample and after itself, at the normal phases and read instant, and
 the model carries the previous sample's term. With it the model comes within
 1 dB at tt (``model_check``).
