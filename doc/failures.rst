@@ -261,8 +261,8 @@ hold buffer, fitted at 16 sampling instants of a 968.75 kHz tone, gave
 track, with the part that does not move with dvin/dt left to the static
 curve, gave -97.1 dBc (8.4 dB off; 4.2 dB at ss_hot). The track phase
 therefore accounts for no more than about -96 dBc at that frequency, and the
-rest is not explained by the model's terms. The first two figures come from
-``make run-r3`` with those fits, whose record the last run replaced. The last
+rest is not explained by the model's terms. The first two figures come from the
+command logs of ``make run-r3`` with those fits, which runs/r3.md no longer holds. The last
 fit is the one in the model; the miss is open in signoff/pending.
 
 Probes of a flattened subcell in the model's own decks
