@@ -302,12 +302,10 @@ def spectrum(samples, tone_bin):
                harmonics_dbc(samples, tone_bin, (2, 3)).items()}}
 
 
-def run_tone(parameters, work, seed, noise=False, frequency=TONE["frequency"],
-             amplitude=TONE["amplitude"], read_delay=timing.READ_DELAY):
-    settings = dict(parameters, sigma=parameters["sigma"] if noise else 0.0)
-    samples = run_model(settings, work, frequency, amplitude, TONE["points"],
-                        skip=timing.TONE_SKIP, read_delay=read_delay, seed=seed)
-    return samples
+def run_tone(parameters, work, seed, frequency=TONE["frequency"], amplitude=TONE["amplitude"]):
+    # noiseless, as the transistors' transient is
+    return run_model(dict(parameters, sigma=0.0), work, frequency, amplitude, TONE["points"],
+                     skip=timing.TONE_SKIP, seed=seed)
 
 
 def run_record(parameters, work, seed):
