@@ -78,7 +78,7 @@ vss          supply     0 V                 ground and substrate
 
 The ports follow the order of the ``trackhold`` subcircuit, and the phases are
 active high. The iref pin sits two nfet gate-source drops above vss (near
-1.36 V at tt in the headroom run), and out is loaded by the ADC's 2 pF
+1.36 V at tt in the headroom run, schematic), and out is loaded by the ADC's 2 pF
 sampling capacitor.
 
 Operating conditions
@@ -135,7 +135,8 @@ track_early  250 ns    492 ns    reset switch, x to out
 
 The sampling instant is the fall of track_early, 8 ns before the next hold
 edge, where the reset switch opens and fixes the charge on x. The gate of the
-reset switch falls within 0.7 ns of track_early. The input switch opens 3 ns
+reset switch falls within 0.7 ns of track_early (schematic, as noted in
+sampling_network). The input switch opens 3 ns
 later. The 5 ns gaps between hold and track keep the flip and input switches
 from conducting together, and they must also contain the turn-off delay of the
 bootstrap switches at ss_cold.

@@ -26,7 +26,7 @@ common-mode voltage and the 10 uA reference come from outside.
 | Cell | Contents | Drawn size (um) |
 |---|---|---|
 | bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 147 ohm over corners, drawn), 2.25 pF boost capacitor, ordered turn-off, phase logic | 164 x 69 |
-| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt), bootstrapped reset switch (x to out), flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, phase logic | 339 x 92 |
+| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), bootstrapped reset switch (x to out), flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, phase logic | 339 x 92 |
 | input_stage | 90/1 um NMOS pair in common centroid, 70 uA tail, 80 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) | 53 x 30 |
 | output_stage | 96/0.5 um folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 550/0.16 um pfet and 180/1 um nfet outputs at about 140 uA, two 5 pF Miller capacitors of four units each | 132 x 84 |
 | bias_network | class-AB reference stack on the iref pin, pfet and cascode biases, bias decoupling | 152 x 94 |
