@@ -1,6 +1,6 @@
 CONFIG := signoff/rietrackhold.toml
 CORNER ?= tt
-BENCHES := tone step loop_hold loop_track offset noise power function startup
+BENCHES := tone step loop_hold loop_track offset noise power function startup stress
 REVIEW := noise track_step stress cnm fold crossings coupling mismatch tradeoff wiring r3 pz
 SIM = build/signoff/rietrackhold.sim
 LEAVES := bootstrap_switch sampling_network input_stage output_stage bias_network

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+# started as a script from the project root, which is then not on the path
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure.netlist import read_devices
+from measure.raw import read_raw
+from measure.stress import device_peaks, worst
+from measure.waveform import run_file
+
+# the leaves as benches/fixture/leaves.spice places them, vss on ground
+LEAVES = {
+    "xinput": ("bootstrap_switch", {"vin": "vin", "bottom": "bottom", "track": "track", "vdd": "vdd", "vss": "0"}),
+    "xsample": ("sampling_network", {"bottom": "bottom", "x": "x", "out": "out", "vcm": "vcm",
+                                     "track_early": "track_early", "hold": "hold", "vdd": "vdd", "vss": "0"}),
+}
+
+# the sampling network's own devices, less the capacitor arrays, drive the reset switch
+NOT_RESET = ("xsample.xflip.", "xsample.xcsample", "xsample.xcdecouple")
+
+# of the capacitors, only the boost capacitors are judged: the others hold a node against a
+# rail or a delay, and a MIM is not the thin gate oxide that the limit protects
+BOOST = ("xcboost", "xcreset_boost")
+
+
+def group(name, kind):
+    if kind == "cap" and not name.rsplit(".", 1)[-1].startswith(BOOST):
+        return None
+    if name.startswith("xinput."):
+        return "input"
+    if name.startswith("xsample.xflip."):
+        return "flip"
+    if name.startswith("xsample.") and not name.startswith(NOT_RESET):
+        return "reset"
+    return None
+
+
+def key(name):
+    # an extracted leaf is flat, so xflip.gate is read back as xflip_gate
+    return name.replace(".", "_")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="terminal-pair voltages of the switches and their drivers")
+    parser.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS",
+                        help="start of the judged part of the record")
+    arguments = parser.parse_args()
+
+    try:
+        names, columns = read_raw(run_file("stress.raw"))
+        time = columns[0]
+        window = time >= arguments.start
+        if window.sum() < 2:
+            raise ValueError(f"the record ends before {arguments.start} s")
+        nets = {}
+        for name, values in zip(names[1:], columns[1:]):
+            if not (name.startswith("v(") and name.endswith(")")):
+                raise ValueError(f"saved vector {name} is not a node voltage")
+            net = key(name[2:-1])
+            if net in nets:
+                raise ValueError(f"two saved vectors read as {net}")
+            nets[net] = values[window]
+
+        cells = sorted((ROOT / "cells").glob("*.spice"))
+        devices = []
+        for instance, (cell, connections) in LEAVES.items():
+            devices += read_devices(cells, cell, instance, connections)
+        judged = [(name, kind, {terminal: key(net) for terminal, net in terminals.items()})
+                  for name, kind, terminals in devices if group(name, kind)]
+        table = device_peaks(judged, nets, int(window.sum()))
+    except ValueError as error:
+        sys.exit(f"stress: {error}")
+
+    groups = {"input": [], "flip": [], "reset": []}
+    for row in table:
+        groups[group(row[0], row[1])].append(row)
+    for name, rows in groups.items():
+        if not rows:
+            sys.exit(f"stress: no device of the {name} switch")
+
+    lines = ["| switch | device | pair | peak (V) |", "|---|---|---|---|"]
+    for name, rows in groups.items():
+        for device, _, pairs in sorted(rows, key=lambda row: -max(row[2].values()))[:5]:
+            pair = max(pairs, key=pairs.get)
+            lines.append(f"| {name} | {device} | {pair} | {pairs[pair]:.4f} |")
+    run_file("stress.md").write_text("\n".join(lines) + "\n")
+
+    print(f"stress_v = {worst(table)[2]:.5f}")
+    for name, rows in groups.items():
+        print(f"stress_{name}_v = {worst(rows)[2]:.5f}")
+
+
+if __name__ == "__main__":
+    main()
