@@ -7,6 +7,10 @@ KINDS = {"nfet": ("drain", "gate", "source", "bulk"), "pfet": ("drain", "gate", 
          "cap": ("top", "bottom"), "res": ("first", "second", "bulk")}
 
 
+# thick-oxide transistors, rated for 5 V across their gate oxide; the others are the 1.8 V thin oxide
+THICK = ("g5v0d10v5", "05v0_nvt", "03v3_nvt")
+
+
 def kind_of(model):
     name = model.lower()
     if not name.startswith("sky130_fd_pr__"):
@@ -18,6 +22,10 @@ def kind_of(model):
     if name.startswith("cap_mim"):
         return "cap"
     raise ValueError(f"unknown kit device {model}")
+
+
+def is_thick(model):
+    return kind_of(model) in ("nfet", "pfet") and model.lower().endswith(THICK)
 
 
 def read_subcircuits(paths):
@@ -60,7 +68,7 @@ def read_subcircuits(paths):
 
 
 def devices(subcircuits, name, path, connections):
-    """Kit devices below one instance: [(device path, kind, {terminal: net})].
+    """Kit devices below one instance: [(device path, kind, model, {terminal: net})].
 
     connections maps the subcircuit's ports to nets of the level above; other nets
     get the instance path in front, as ngspice names them (xdut.xsample.gate).
@@ -89,7 +97,7 @@ def devices(subcircuits, name, path, connections):
         terminals = KINDS[kind]
         if len(nets) != len(terminals):
             raise ValueError(f"{path}.{instance}: {len(nets)} nets for a {kind}")
-        found.append((f"{path}.{instance}", kind, dict(zip(terminals, (net(local) for local in nets)))))
+        found.append((f"{path}.{instance}", kind, model, dict(zip(terminals, (net(local) for local in nets)))))
     return found
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.netlist import read_devices, read_subcircuits
+from measure.netlist import is_thick, read_devices, read_subcircuits
 from measure.raw import read_raw
 from measure.stress import INVERSION_V, device_peaks, peaks, worst
 
@@ -75,11 +75,19 @@ xtwo out in vdd vss inner
 def test_resolves_nets_through_levels(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST)
     found = read_devices([tmp_path / "cells.spice"], "outer", "xtop", {"in": "i", "out": "o", "vdd": "vdd", "vss": "0"})
-    by_name = {name: (kind, terminals) for name, kind, terminals in found}
+    by_name = {name: (kind, terminals) for name, kind, _, terminals in found}
     assert by_name["xtop.xone.xn"] == ("nfet", {"drain": "i", "gate": "o", "source": "0", "bulk": "0"})
     assert by_name["xtop.xtwo.xn"][1]["drain"] == "o"
     assert by_name["xtop.xtwo.xc"] == ("cap", {"top": "xtop.xtwo.mid", "bottom": "0"})
     assert by_name["xtop.xone.xp"][1] == {"drain": "xtop.xone.mid", "gate": "i", "source": "vdd", "bulk": "vdd"}
+
+
+def test_tells_thick_oxide_apart():
+    assert is_thick("sky130_fd_pr__nfet_g5v0d10v5")
+    assert is_thick("sky130_fd_pr__pfet_g5v0d10v5")
+    assert not is_thick("sky130_fd_pr__nfet_01v8")
+    assert not is_thick("sky130_fd_pr__nfet_01v8_lvt")
+    assert not is_thick("sky130_fd_pr__cap_mim_m3_1")
 
 
 def test_refuses_unknown_subcircuit(tmp_path):
@@ -155,7 +163,7 @@ def judged_nets(post):
     cells = sorted((ROOT / "cells").glob("*.spice"))
     nets = set()
     for instance, (cell, connections) in post.LEAVES.items():
-        for name, kind, terminals in read_devices(cells, cell, instance, connections):
+        for name, kind, _, terminals in read_devices(cells, cell, instance, connections):
             if post.group(name, kind):
                 nets.update(net for net in terminals.values() if net != "0")
     return sorted(nets)
@@ -200,6 +208,33 @@ def test_post_judges_boost_capacitors_only():
     assert module.group("xinput.xctrack_b", "cap") is None
     assert module.group("xsample.xcsample1", "cap") is None
     assert module.group("xsample.xflip.xmain", "nfet") == "flip"
+
+
+def test_post_judges_thick_oxide_apart(tmp_path, post, parse):
+    # the same record with one reset driver drawn in thick oxide, whose 2.3 V then leaves the thin figure
+    module = load_post()
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for path in (ROOT / "cells").glob("*.spice"):
+        text = path.read_text()
+        if path.name == "sampling_network.spice":
+            lines = text.splitlines()
+            number = next(index for index, line in enumerate(lines) if line.startswith("xreset "))
+            lines[number] = lines[number].replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5")
+            text = "\n".join(lines) + "\n"
+        (cells / path.name).write_text(text)
+    nets = judged_nets(module)
+    time = np.linspace(0, 1e-6, 11)
+    columns = {net: np.full(time.size, 0.9) for net in nets}
+    columns["vdd"] = np.full(time.size, 1.8)
+    columns["xsample.reset_gate"] = np.where(time > 0.55e-6, 2.7, 0.9)
+    columns["out"] = np.where(time > 0.55e-6, 0.4, 0.9)
+    write_raw(tmp_path / "stress.raw", ["time"] + [f"v({net})" for net in nets], [time] + [columns[net] for net in nets])
+    result = post("stress", tmp_path, "--from", "500e-9", "--cells", str(cells))
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert values["stress_thick_v"] == pytest.approx(2.3, abs=1e-4)
+    assert values["stress_reset_v"] < 2.0
 
 
 def test_post_fails_on_a_missing_net(tmp_path, post):

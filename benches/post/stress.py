@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from measure.netlist import read_devices
+from measure.netlist import is_thick, read_devices
 from measure.raw import read_raw
 from measure.stress import device_peaks, worst
 from measure.waveform import run_file
@@ -48,6 +48,7 @@ def main():
     parser = argparse.ArgumentParser(description="terminal-pair voltages of the switches and their drivers")
     parser.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS",
                         help="start of the judged part of the record")
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the cells' netlists")
     arguments = parser.parse_args()
 
     try:
@@ -65,33 +66,39 @@ def main():
                 raise ValueError(f"two saved vectors read as {net}")
             nets[net] = values[window]
 
-        cells = sorted((ROOT / "cells").glob("*.spice"))
+        cells = sorted(Path(arguments.cells).glob("*.spice"))
         devices = []
         for instance, (cell, connections) in LEAVES.items():
             devices += read_devices(cells, cell, instance, connections)
         judged = [(name, kind, {terminal: key(net) for terminal, net in terminals.items()})
-                  for name, kind, terminals in devices if group(name, kind)]
+                  for name, kind, model, terminals in devices if group(name, kind)]
+        thick = {name for name, _, model, _ in devices if is_thick(model)}
         table = device_peaks(judged, nets, int(window.sum()))
     except ValueError as error:
         sys.exit(f"stress: {error}")
 
+    # thin-oxide devices against the 1.9 V limit, each switch apart; thick ones together
     groups = {"input": [], "flip": [], "reset": []}
     for row in table:
-        groups[group(row[0], row[1])].append(row)
+        if row[0] not in thick:
+            groups[group(row[0], row[1])].append(row)
     for name, rows in groups.items():
         if not rows:
-            sys.exit(f"stress: no device of the {name} switch")
+            sys.exit(f"stress: no thin-oxide device of the {name} switch")
+    thick_rows = [row for row in table if row[0] in thick]
 
     lines = ["| switch | device | pair | peak (V) |", "|---|---|---|---|"]
-    for name, rows in groups.items():
+    for name, rows in list(groups.items()) + [("thick oxide", thick_rows)]:
         for device, _, pairs in sorted(rows, key=lambda row: -max(row[2].values()))[:5]:
             pair = max(pairs, key=pairs.get)
             lines.append(f"| {name} | {device} | {pair} | {pairs[pair]:.4f} |")
     run_file("stress.md").write_text("\n".join(lines) + "\n")
 
-    print(f"stress_v = {worst(table)[2]:.5f}")
+    print(f"stress_v = {max(worst(rows)[2] for rows in groups.values()):.5f}")
     for name, rows in groups.items():
         print(f"stress_{name}_v = {worst(rows)[2]:.5f}")
+    if thick_rows:
+        print(f"stress_thick_v = {worst(thick_rows)[2]:.5f}")
 
 
 if __name__ == "__main__":
