@@ -14,10 +14,11 @@ vprobe amp_out out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 
 * operating point aids for the boosted gates, open at the loop crossover and noiseless
-* each aid starts at the boosted level expected from a 0.94 boost ratio, so it barely loads the transient
+* each aid starts at the boosted level that the switch reaches (0.94 vdd above its source for
+* the bootstrapped switches, 0.78 of vdd + vcm for the reset switch), so it barely loads the transient
 vaid_input aid_input 0 dc {level + 0.94*vdd}
 raid_input aid_input xinput.gate 10meg noisy=0
-vaid_reset aid_reset 0 dc {0.9 + 0.94*vdd}
+vaid_reset aid_reset 0 dc {0.78*(vdd + 0.9)}
 raid_reset aid_reset xsample.reset_gate 10meg noisy=0
 
 .control

@@ -11,14 +11,15 @@ vtrack ph_track 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 2
 vearly ph_early 0 pwl(0 0 10n 0 11n {vdd*state} 280n {vdd*state} 281n 0 290n 0 291n {vdd*(1-state)})
 
 * operating point aids, open at the loop crossover and noiseless
-* each aid starts at the boosted level expected from a 0.94 boost ratio, so it barely loads the transient
+* each aid starts at the boosted level that the switch reaches (0.94 vdd above its source for
+* the bootstrapped switches, 0.78 of vdd + vcm for the reset switch), so it barely loads the transient
 * in hold out sets x; the boosted gates of the closed switches keep their transient levels
 rlevel out x 1g noisy=0
 vaid_flip aid_flip 0 dc {0.9 + 0.94*vdd}
 raid_flip aid_flip xsample.xflip.gate 10meg noisy=0
 vaid_input aid_input 0 dc {0.9 + 0.94*vdd}
 raid_input aid_input xinput.gate 10meg noisy=0
-vaid_reset aid_reset 0 dc {0.9 + 0.94*vdd}
+vaid_reset aid_reset 0 dc {0.78*(vdd + 0.9)}
 raid_reset aid_reset xsample.reset_gate 10meg noisy=0
 
 * a second sampling network with both switches open, driven at its bottom plate, so the

@@ -17,56 +17,60 @@ xcdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xflip out bottom hold vdd vss bootstrap_switch $ same cell as the input switch, 148 ohm at ss_hot
 
 * reset switch
-xreset x reset_gate out vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small for low injected charge
+* the gate rises to about 0.77 (vdd + vcm), at most 2.2 V at 1.9 V, so it stays within 1.9 V of
+* out at 0.4 V when the switch closes onto a held output at the bottom of the range
+xreset x reset_gate out vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wider for the lower gate, small for its injected charge
 
 * reset phases
-* the reset boost collapses the capacitor bottom first, then opens the boost device and
-* starts the gate pull-down together on reset_dd, so the gate falls within 0.7 ns of
-* track_early.
-xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_invertp reset_b track_early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_delay1p reset_delay1 track_early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_delay1n reset_delay1 track_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcreset_delay1 reset_delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xreset_sharp1n reset_d reset_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreset_sharp1p reset_d reset_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_delay2p reset_delay2 reset_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_delay2n reset_delay2 reset_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcreset_delay2 reset_delay2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xreset_sharp2n reset_dd reset_delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_sharp2p reset_dd reset_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_delay3pa reset_delay3_up reset_dd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_delay3pb reset_delay3 vss reset_delay3_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_delay3nb reset_delay3 vdd reset_delay3_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_delay3na reset_delay3_down reset_dd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcreset_delay3 reset_delay3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xreset_sharp3n reset_discharge reset_dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_sharp3p reset_discharge reset_dd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* every device whose terminals meet a logic node is thick oxide, because a node that swings
+* rail to rail overshoots at each edge, and at 1.9 V any overshoot is past the thin oxide's limit.
+* reset_d and reset_dd follow track_early. when it rises the boost device closes while the
+* capacitor bottom is held, and the bottom is released only once the charge has reached the gate.
+* when it falls the gate pull-down opens the boost device through reset_boostup, and the charge
+* device refills the top from below vdd, so the capacitor never holds more than vdd.
+xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_invertp reset_b track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_buffern reset_d reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xreset_bufferp reset_d reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38
+xreset_delay1n reset_delay1 reset_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, with its capacitor about 0.5 ns
+xreset_delay1p reset_delay1 reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.36 ps=3.36
+xcreset_delay1 reset_delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xreset_sharp1n reset_dd reset_delay1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xreset_sharp1p reset_dd reset_delay1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38
+
+* boost device closed while reset_d and reset_dd are high
+xreset_nand1pa reset_nand1 reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
+xreset_nand1pb reset_nand1 reset_dd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
+xreset_nand1na reset_nand1 reset_d reset_nand1_down vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreset_nand1nb reset_nand1_down reset_dd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreset_andn reset_close reset_nand1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xreset_andp reset_close reset_nand1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38
+
+* capacitor bottom held until the boost device has closed
+xreset_holdn reset_hold reset_close vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, so the charge has moved to the gate first
+xreset_holdp reset_hold reset_close vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
+xcreset_hold reset_hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * private vcm copy for the reset boost
-* the boost capacitor bottom is charged from this node and not from out, so the
-* charge it draws at each edge never reaches the op-amp loop while x is being sampled.
+* the boost capacitor bottom is lifted to this node and not to out, so the charge it draws at
+* each edge never reaches the op-amp loop while x is being sampled.
 xreference vcm reset_reference vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 47k, 50 ns with creference
 xcreference reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 
 * reset boost
-* the n-wells of reset_charge and reset_boost sit on reset_top, which rises above vdd.
+* the n-wells of reset_charge, reset_boost and reset_boostup sit on reset_top, which rises above vdd.
 xcreset_boost reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF
-xreset_charge reset_top reset_gate vdd reset_top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreset_bottom reset_bottom reset_delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_follow in the collapse
-xreset_bottomhold reset_bottom reset_delay3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_boost reset_gate reset_boost_gate reset_top reset_top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreset_follow reset_reference reset_gate reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, it fights the collapse
-xreset_boostup reset_boost_gate reset_dd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_boostdn reset_boost_gate reset_dd reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreset_boosthold reset_boost_gate reset_gate reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so reset_boostup can open the boost device
-xcreset_compensate reset_gate reset_dd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ cancels the kick of the opening boost device
+xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ with the gate wiring, about 0.79 of vdd + vcm on the gate
+xreset_charge reset_top reset_gate vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opens as the gate rises, while the boost device joins it to the top
+xreset_bleed reset_top reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, so the top rests some 20 mV under vdd through reset_charge
+xreset_bottom reset_bottom reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the bottom through the charge sharing
+xreset_follow reset_reference reset_gate reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_boost reset_gate reset_boost_gate reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset_boostup reset_boost_gate reset_gate reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follows the gate, so no phase edge reaches the top
+xreset_boostcas reset_boost_gate vdd reset_boost_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the edge of reset_close off the top, and small for its channel charge
+xreset_boostdn reset_boost_stack reset_close vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_boostup
 
 * reset gate pull-down
-xreset_cascode reset_gate vdd reset_cascode vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_park1 reset_cascode reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_park2 reset_cascode reset_discharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_pull1 reset_cascode reset_discharge reset_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xreset_pull2 reset_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreset_pull reset_gate reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends sampling_network

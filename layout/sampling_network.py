@@ -25,29 +25,28 @@ ROTATED = {"xreference"}
 # the reset phase logic sits above the channel at the left and the reset switch with its
 # boost and pull-down below it at the right, so that their stubs never meet
 LOGIC = [
-    "xreset_invertn", "xreset_invertp",
-    "xreset_delay1p", "xreset_delay1n", "xreset_sharp1n", "xreset_sharp1p",
-    "xreset_delay2p", "xreset_delay2n", "xreset_sharp2n", "xreset_sharp2p",
-    "xreset_delay3pa", "xreset_delay3pb", "xreset_delay3nb", "xreset_delay3na",
-    "xreset_sharp3n", "xreset_sharp3p",
+    "xreset_invertn", "xreset_invertp", "xreset_buffern", "xreset_bufferp",
+    "xreset_delay1n", "xreset_delay1p", "xreset_sharp1n", "xreset_sharp1p",
+    "xreset_nand1pa", "xreset_nand1pb", "xreset_nand1na", "xreset_nand1nb", "xreset_andn", "xreset_andp",
+    "xreset_holdn", "xreset_holdp",
 ]
 SWITCH = [
-    "xreset_park1", "xreset_park2", "xreset_pull1", "xreset_pull2",
-    "xreference", "xreset_bottom", "xreset_bottomhold", "xreset_boostup", "xreset_boostdn",
-    "xreset_boosthold", "xreset_follow", "xreset_charge", "xreset_boost", "xreset_cascode",
-    "xreset",
+    "xreset_pull", "xreference", "xreset_bottom", "xreset_boostdn", "xreset_boostcas", "xreset_boostup",
+    "xreset_follow", "xreset_charge", "xreset_bleed", "xreset_boost", "xreset",
 ]
+SWITCH_TRACKS = ["reset_boost_stack", "reset_boost_gate", "reset_gate", "reset_bottom", "reset_top", "reset_reference"]
 # delay and reference capacitors over the logic; the rest right-aligned over the switch,
 # the sampling capacitor last so that x leaves on the right edge
-CAPACITORS_LOGIC = ["xcreset_delay1", "xcreset_delay2", "xcreset_delay3", "xcreference"]
+CAPACITORS_LOGIC = ["xcreset_delay1", "xcreset_hold", "xcreference"]
 CAPACITORS_TOP = [
-    "xcreset_compensate", "xcreset_boost",
+    "xcreset_divide", "xcreset_boost",
     "xcsample1", "xcsample2", "xcsample3", "xcsample4",
 ]
 # vcm decoupling below the logic
 CAPACITORS_BOTTOM = ["xcdecouple1", "xcdecouple2", "xcdecouple3", "xcdecouple4"]
 
-GAP = 1.7
+# the thick-oxide devices' n-wells need 2 um from any other well
+GAP = 2.1
 SPACE = 0.5
 TRACK = 0.4
 STUB = 0.2
@@ -65,7 +64,7 @@ LAYER = {
 
 def generator_of(name, model, parameters):
     kind = model.replace("sky130_fd_pr__", "")
-    if kind in ("nfet_01v8", "pfet_01v8"):
+    if kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"):
         return model, {
             "w": parameters["w"], "l": parameters["l"],
             "nf": 1, "m": 1, "guard": 1, "topc": 1, "botc": 0, "viagb": 100}
@@ -145,7 +144,7 @@ def check_stubs(stubs):
         for other, other_layer, other_box in stubs[number + 1:]:
             margin = SPACING[layer] - GRID
             if layer == other_layer and net != other and box.enlarged(margin, margin).overlaps(other_box):
-                raise SystemExit(f"{layer} stubs of {net} and {other} collide near {box.center()}")
+                raise SystemExit(f"{layer} stubs of {net} and {other} collide near {box.center()}: {box} {other_box}")
 
 
 def main():
@@ -186,8 +185,9 @@ def main():
     channel = min(track_y.values())
 
     # channel, from the bottom: flip switch ports, switch nets, shared phase nets, logic
-    # nets, then the quiet vcm and x last, next to the sampling capacitor
-    switch_nets = nets_of(SWITCH)
+    # nets, then the quiet vcm and x last, next to the sampling capacitor. the boosted top
+    # runs between the capacitor bottom and the quiet vcm copy, away from every phase edge.
+    switch_nets = [net for net in SWITCH_TRACKS if net in nets_of(SWITCH)] + nets_of(SWITCH)
     logic_nets = nets_of(LOGIC)
     shared = [net for net in logic_nets if net in switch_nets]
     nets = LEFT_PORTS + ["track_early"]
@@ -215,8 +215,13 @@ def main():
         logic_top = max(logic_top, box.top)
     logic_right = x - GAP
 
-    # switch row below the channel, at the right
-    x = logic_right + 2.0
+    # switch row below the channel, at the right, and long enough to carry the capacitors above it
+    # clear of the stubs of the vcm decoupling below the logic
+    def row_span(names):
+        return sum(span_of(name) for name in names) + GAP * (len(names) - 1)
+
+    free_left = max(logic_right, row_left + row_span(CAPACITORS_BOTTOM)) + 2.0
+    x = snap(max(logic_right + 2.0, free_left + row_span(CAPACITORS_TOP) - row_span(SWITCH) + 0.5))
     for name in SWITCH:
         nets_of_device, model, _ = devices[name]
         angle = 90 if name in ROTATED else 0
@@ -231,9 +236,9 @@ def main():
         x = box.right + GAP
     row_right = x - GAP
 
-    # capacitors: delay and reference capacitors over the logic, the rest right-aligned over the switch
-    # and the vcm decoupling below the logic
-    x = row_left
+    # capacitors: delay and reference capacitors right-aligned over the logic, the rest right-aligned
+    # over the switch and the vcm decoupling below the logic
+    x = snap(logic_right - row_span(CAPACITORS_LOGIC))
     for name in CAPACITORS_LOGIC:
         cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x, logic_top + 1.5)
         exits += capacitor_exits(drawing, cell, trans, devices[name][0])
@@ -241,7 +246,7 @@ def main():
     x = row_right
     for name in reversed(CAPACITORS_TOP):
         span = span_of(name)
-        if x - span < logic_right + 2.0:
+        if x - span < free_left:
             raise SystemExit(f"{name} does not fit over the switch row")
         cell, trans = place_device(drawing, name, paths[f"{CELL}_{name}"], x - span, level + 1.5)
         exits += capacitor_exits(drawing, cell, trans, devices[name][0])
@@ -273,6 +278,7 @@ def main():
 
     # tracks
     full = top.dbbox()
+    ends = {}
     for net in nets:
         ty = track_y[net]
         xs = [x for name, x, _, _ in exits if name == net] or [flip_box.right]
@@ -282,6 +288,12 @@ def main():
         if net in RIGHT_PORTS:
             right = full.right + 0.5
         drawing.box("m3", left, ty - width[net] / 2, right, ty + width[net] / 2)
+        ends[net] = left
+
+    # inner nets named where their tracks start, for the stress bench's probes; text alone, no pin
+    for net in nets:
+        if net not in LEFT_PORTS + RIGHT_PORTS:
+            top.shapes(drawing.index["m3_label"]).insert(db.DText(net, db.DTrans(snap(ends[net] + 0.3), track_y[net])))
 
     # port labels at the track ends
     for net in LEFT_PORTS + RIGHT_PORTS:

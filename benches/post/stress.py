@@ -94,11 +94,13 @@ def main():
             lines.append(f"| {name} | {device} | {pair} | {pairs[pair]:.4f} |")
     run_file("stress.md").write_text("\n".join(lines) + "\n")
 
-    print(f"stress_v = {max(worst(rows)[2] for rows in groups.values()):.5f}")
+    # to 0.1 mV: a boost capacitor precharged to vdd reads some tens of microvolts above it
+    # in the transient, which lies inside the solver's tolerance
+    print(f"stress_v = {max(worst(rows)[2] for rows in groups.values()):.4f}")
     for name, rows in groups.items():
-        print(f"stress_{name}_v = {worst(rows)[2]:.5f}")
+        print(f"stress_{name}_v = {worst(rows)[2]:.4f}")
     if thick_rows:
-        print(f"stress_thick_v = {worst(thick_rows)[2]:.5f}")
+        print(f"stress_thick_v = {worst(thick_rows)[2]:.4f}")
 
 
 if __name__ == "__main__":
