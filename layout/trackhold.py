@@ -8,7 +8,7 @@ LEAVES = ["bootstrap_switch", "sampling_network", "input_stage", "output_stage",
 
 LAYER = {
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
 }
 LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
@@ -30,6 +30,8 @@ CHANNEL_FOLD = 14.0
 CHANNEL_BIAS = 14.0
 TOP_CHANNEL = 4.0
 EDGE = 2.0
+SHIELD_MARGIN = 1.0
+SHIELD_BELOW_X = 2.0
 
 
 def snap(value):
@@ -81,6 +83,8 @@ class Leaf:
         cell = layout.create_cell(name)
         cell.copy_tree(source.cell(name))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.cell = cell
+        self.trans = trans
         self.box = cell.dbbox().transformed(trans)
         self.ports = {}
         for (number, datatype) in LABEL.values():
@@ -96,6 +100,15 @@ class Leaf:
         if name not in self.ports:
             raise SystemExit(f"{CELL}: no port {name} labelled in the leaf")
         return self.ports[name]
+
+    def extent(self, *names):
+        box = db.DBox()
+        for instance in self.cell.each_inst():
+            if instance.cell.name in names:
+                box += instance.dbbox().transformed(self.trans)
+        if box.empty():
+            raise SystemExit(f"{CELL}: none of {', '.join(names)} drawn in {self.cell.name}")
+        return box
 
 
 def bbox(name):
@@ -276,6 +289,27 @@ def main():
     drawing.horizontal("m3", sample.port("out")[1], column["out"], sample.port("out")[0])
     drawing.vertical("m3", x, top_y, top_y + 2.0, OUT_WIRE)
     drawing.pin("m3", "out", x, top_y + 1.75)
+
+    # shield over x on metal 5
+    # The plate covers the sampling capacitor, the x track and channel, and the input pair with its C_NM.
+    # Its strap runs down over the reset switch drain to a via stack on the vss rail.
+    capacitors = sample.extent(*(f"sampling_network_xcsample{number}" for number in range(1, 5)))
+    pair = inputs.extent("input_stage_pair_guard", "input_stage_cnm")
+    reset = sample.extent("sampling_network_xreset")
+    plate_top = max(capacitors.top, pair.top) + SHIELD_MARGIN
+    plate_bottom = x_level - SHIELD_BELOW_X
+    drawing.box("m5", capacitors.left - SHIELD_MARGIN, plate_bottom, pair.right + SHIELD_MARGIN, plate_top)
+    drawing.box("m5", sample.box.right, pair.bottom - SHIELD_MARGIN, pair.right + SHIELD_MARGIN, plate_top)
+    strap_left = reset.left - SHIELD_MARGIN
+    drawing.box("m5", strap_left, VSS_RAIL[0], sample.box.right, plate_bottom)
+    tie = snap((strap_left + sample.box.right) / 2)
+    drawing.box("m4", tie - 1.6, VSS_RAIL[0], tie + 1.6, VSS_RAIL[1])
+    for offset in (-0.9, 0.9):
+        drawing.box("via4", tie + offset - 0.4, vss_y - 0.4, tie + offset + 0.4, vss_y + 0.4)
+    for across in range(5):
+        for up in range(3):
+            x, y = tie - 1.2 + 0.6 * across, vss_y - 0.6 + 0.6 * up
+            drawing.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
