@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "runs"
 CONFIG = "runs/runs.toml"
 EXTRACTED = "runs/extracted.toml"
+DRAWN = "runs/drawn.toml"
 WORKERS = 6
+LEAVES = ["bootstrap_switch", "sampling_network", "input_stage", "output_stage", "bias_network"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 
 
@@ -32,11 +34,13 @@ def figures(folder):
     return values
 
 
-def simulate(config, bench, corner, tag, at=None):
+def simulate(config, bench, corner, tag, at=None, define=None):
     out = BUILD / "out" / f"{tag}.{bench}.{corner}"
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     if at:
         command += ["--at", at]
+    if define:
+        command += ["-D", define]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
     if not folders:
@@ -68,6 +72,44 @@ def variant(tag, edits):
     return str(path.relative_to(ROOT))
 
 
+def drawn(tag, edits):
+    # a copy of the top-level layout script with the given replacements, drawn from the built leaves
+    folder = BUILD / "variants" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "layout").mkdir(parents=True)
+    (folder / "build" / "gds").mkdir(parents=True)
+    text = (ROOT / "layout" / "trackhold.py").read_text()
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, lambda match: replacement, text, flags=re.S)
+        if count != 1:
+            raise RunFailed(f"drawn variant {tag}: {pattern[:40]!r} matched {count} times in layout/trackhold.py")
+    (folder / "layout" / "trackhold.py").write_text(text)
+    for leaf in LEAVES:
+        source = ROOT / "build" / "gds" / f"{leaf}.gds"
+        if not source.exists():
+            raise RunFailed(f"drawn variant {tag}: {source.relative_to(ROOT)} is missing; run make layout first")
+        (folder / "build" / "gds" / f"{leaf}.gds").symlink_to(source)
+    result = subprocess.run([sys.executable, "layout/trackhold.py"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunFailed(f"drawn variant {tag} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return f"variant={tag}"
+
+
+def capacitance(netlist, first, second):
+    # femtofarads between two nets of a flat extracted netlist; no capacitor between them is a true zero
+    total, nets = 0.0, set()
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c"):
+            nets.update(words[1:3])
+            if sorted(words[1:3]) == sorted((first, second)):
+                total += float(words[3]) * 1e15
+    if first not in nets or second not in nets:
+        raise RunFailed(f"{netlist.relative_to(ROOT)} holds no capacitance on {first} or {second}")
+    return total
+
+
 def miller(side):
     return ("output_stage.spice", r"^(xcm[12][a-d] \S+ out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+", rf"\1 w={side} l={side}")
 
@@ -79,8 +121,8 @@ def resize(cell, instance, width, length):
             rf"\1 w={width:g} l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-def parallel(jobs):
-    with ThreadPoolExecutor(WORKERS) as pool:
+def parallel(jobs, workers=WORKERS):
+    with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(simulate, *job) for job in jobs]
         results = []
         for future in futures:
@@ -102,7 +144,9 @@ def write(name, lines):
               "crossings": "simulations with every leaf extracted from its layout",
               "mismatch": "simulations with every leaf extracted from its layout",
               "r3": "simulations with every leaf extracted from its layout, and the model fitted to them",
-              "pz": "ngspice .pz on the schematic and on the leaves extracted from their layouts"}.get(name, "simulations of the schematic")
+              "pz": "ngspice .pz on the schematic and on the leaves extracted from their layouts",
+              "coupling": "simulations of the schematic and of the extracted whole track-and-hold",
+              "shield": "simulations of the extracted whole track-and-hold"}.get(name, "simulations of the schematic")
     lines = [f"Written by runs/review.py ({MAKE[name]}) from {source}.", ""] + lines
     text = "\n".join(lines) + "\n"
     (ROOT / "runs" / f"{name}.md").write_text(text)
@@ -282,15 +326,110 @@ def pz():
     write("pz", rows)
 
 
+# hold on metal 5, 3.2 um wide, from a via stack on the hold column in the first channel
+HOLD_WIRE = """
+    # hold on metal 5 across the block
+    hold_y = sample.port("hold")[1]
+    drawing.via("via3", column["hold"], hold_y)
+    drawing.box("m4", column["hold"] - 0.8, hold_y - 0.8, column["hold"] + 0.8, hold_y + 0.8)
+    drawing.box("via4", column["hold"] - 0.4, hold_y - 0.4, column["hold"] + 0.4, hold_y + 0.4)
+    route = [(column["hold"], hold_y)] + waypoints
+    for (start_x, start_y), (end_x, end_y) in zip(route, route[1:]):
+        drawing.box("m5", min(start_x, end_x) - 1.6, min(start_y, end_y) - 1.6,
+                    max(start_x, end_x) + 1.6, max(start_y, end_y) + 1.6)
+"""
+# up to the middle of the sampling capacitor, across it and down the x channel to the bottom edge
+OVER = """
+    capacitors = sample.extent(*(f"sampling_network_xcsample{number}" for number in range(1, 5)))
+    channel_x = snap((sample.box.right + inputs.box.left) / 2)
+    waypoints = [(column["hold"], capacitors.center().y), (channel_x, capacitors.center().y), (channel_x, 0.0)]
+"""
+# the nearest that metal 5 may come to the plate: 1.6 um from its top and right edges, or from its bottom edge and the strap
+ABOVE = """
+    waypoints = [(column["hold"], plate_top + 3.2), (pair.right + SHIELD_MARGIN + 3.2, plate_top + 3.2),
+                 (pair.right + SHIELD_MARGIN + 3.2, 0.0)]
+"""
+BELOW = """
+    waypoints = [(column["hold"], plate_bottom - 3.2), (strap_left - 3.2, plate_bottom - 3.2), (strap_left - 3.2, 0.0)]
+"""
+NO_SHIELD = (r"\n    # shield over x on metal 5\n.*?(?=\n    os\.makedirs)", "")
+
+
+def hold_wire(waypoints):
+    return (r"(?=\n    os\.makedirs)", (waypoints + HOLD_WIRE).rstrip("\n"))
+
+
 def coupling():
-    # 10 fF from x to the hold wire, the top-level wiring that no leaf carries yet
-    edits = [("sampling_network.spice", r"^(\* estimated wire loads\n)", r"\1cx_hold x hold 10f\n")]
+    # 10 fF from x to the hold wire on the schematic, then a hold wire drawn on metal 5 over the extracted whole
+    edits = [("sampling_network.spice", r"^(\.ends)", r"cx_hold x hold 10f\n\1")]
     plain, coupled = parallel([(CONFIG, "function", "tt", "plain"),
-                               (variant("x_hold_10f", edits), "function", "tt", "coupled")])
-    rows = ["| wiring | function error (mV) |", "|---|---|",
-            f"| leaves as drawn in the schematic | {cell(value(plain, 'error_mv'), '{:.3f}')} |",
-            f"| plus 10 fF from x to hold | {cell(value(coupled, 'error_mv'), '{:.3f}')} |"]
+                               (variant("x_hold_10f", edits), "function", "tt", "coupled")], 2)
+    rows = ["| netlist | wiring | function error (mV) |", "|---|---|---|",
+            f"| schematic | no wiring | {cell(value(plain, 'error_mv'), '{:.3f}')} |",
+            f"| schematic | 10 fF from x to hold | {cell(value(coupled, 'error_mv'), '{:.3f}')} |"]
+
+    layouts = {
+        "without the shield, no wire on metal 5": ("unshielded", [NO_SHIELD]),
+        "without the shield, hold over Cs and down the x channel": ("unshielded_hold_over", [NO_SHIELD, hold_wire(OVER)]),
+        "with the shield, no wire on metal 5": ("shielded", []),
+        "with the shield, hold 1.6 um above the plate and right of it": ("shielded_hold_above", [hold_wire(ABOVE)]),
+        "with the shield, hold 1.6 um below the plate and left of the strap": ("shielded_hold_below", [hold_wire(BELOW)]),
+    }
+    defines = {label: drawn(tag, edits) for label, (tag, edits) in layouts.items()}
+    results = parallel([(DRAWN, "function", "tt", tag, None, defines[label]) for label, (tag, _) in layouts.items()], 2)
+    rows += ["", "| netlist | layout | x to hold (fF) | function error (mV) |", "|---|---|---|---|"]
+    for (label, (tag, _)), values in zip(layouts.items(), results):
+        netlist = BUILD / "out" / f"{tag}.function.tt" / "netlists" / "trackhold.spice"
+        try:
+            found = cell(capacitance(netlist, "x", "hold"), "{:.3f}") if netlist.exists() else "failed"
+        except RunFailed:
+            found = "failed"
+        rows.append(f"| extracted whole, tt | {label} | {found} | {cell(value(values, 'error_mv'), '{:.3f}')} |")
+    rows += ["", "Every figure is at tt. The hold wire is 3.2 um of metal 5, joined to the hold column of the "
+             "first channel by a via stack, and is drawn by a patched copy of the top-level layout script "
+             "(runs/review.py, HOLD_WIRE). The error is the worst of the five levels of the function bench; "
+             "x to hold is Magic's C-only extraction of each layout."]
     write("coupling", rows)
+
+
+# the plate over the sampling capacitor cut by 3 um slots, too narrow for a metal 5 wire with its spacing
+SLOTTED = (r'    drawing\.box\("m5", capacitors\.left - SHIELD_MARGIN, plate_bottom, pair\.right \+ SHIELD_MARGIN, plate_top\)\n', """\
+    plate = db.Region(db.DBox(capacitors.left - SHIELD_MARGIN, plate_bottom, pair.right + SHIELD_MARGIN,
+                              plate_top).to_itype(layout.dbu))
+    slot = capacitors.left + 1.6
+    while slot + 3.0 <= capacitors.right:
+        plate -= db.Region(db.DBox(slot, capacitors.bottom + 1.0, slot + 3.0, capacitors.top - 0.8).to_itype(layout.dbu))
+        slot += 4.6
+    top.shapes(layout.layer(*LAYER["m5"])).insert(plate)
+""")
+
+
+def shield():
+    # the rows of the whole track-and-hold at their worst corners, with and without the metal 5 shield over x
+    layouts = {"without the shield": ("unshielded", [NO_SHIELD]), "with the shield": ("shielded", []),
+               "with the shield slotted over Cs": ("shielded_slotted", [SLOTTED])}
+    runs = {"function": ("tt", "error_mv"), "step": ("ss_hot", "settle_error_mv"), "tone": ("ss_cold", "sfdr_db")}
+    defines = {label: drawn(tag, edits) for label, (tag, edits) in layouts.items()}
+    jobs = [(DRAWN, bench, corner, tag, None, defines[label])
+            for label, (tag, _) in layouts.items() for bench, (corner, _) in runs.items()]
+    results = iter(parallel(jobs, 2))
+    rows = ["| layout | x to vss (fF) | function error at tt (mV) | settling error at ss_hot (mV) | "
+            "settling time up / down at ss_hot (ns) | SFDR at ss_cold (dB) |", "|---|---|---|---|---|---|"]
+    for label, (tag, _) in layouts.items():
+        function, step, tone = (next(results) for _ in runs)
+        netlist = BUILD / "out" / f"{tag}.function.tt" / "netlists" / "trackhold.spice"
+        try:
+            found = cell(capacitance(netlist, "x", "vss"), "{:.1f}") if netlist.exists() else "failed"
+        except RunFailed:
+            found = "failed"
+        rows.append(f"| {label} | {found} | {cell(value(function, 'error_mv'), '{:.3f}')} | "
+                    f"{cell(value(step, 'settle_error_mv'), '{:.3f}')} | "
+                    f"{cell(value(step, 'settle_up_time_ns'), '{:.1f}')} / {cell(value(step, 'settle_down_time_ns'), '{:.1f}')} | "
+                    f"{cell(value(tone, 'sfdr_db'), '{:.1f}')} |")
+    rows += ["", "Every figure is from the extracted whole track-and-hold. Each layout is drawn by a patched copy of "
+             "the top-level layout script (runs/review.py, NO_SHIELD and SLOTTED). The limits are 5 mV, 0.5 mV at "
+             "180 ns and 62 dB."]
+    write("shield", rows)
 
 
 def wiring():
@@ -393,9 +532,10 @@ def mismatch():
 MAKE = {"noise": "make run-noise", "track_step": "make run-track_step", "stress": "make run-stress",
         "cnm": "make run-cnm", "fold_edge": "make run-fold", "crossings": "make run-crossings",
         "coupling": "make run-coupling", "mismatch": "make run-mismatch",
-        "tradeoff": "make run-tradeoff", "wiring": "make run-wiring", "r3": "make run-r3", "pz": "make run-pz"}
+        "tradeoff": "make run-tradeoff", "wiring": "make run-wiring", "r3": "make run-r3", "pz": "make run-pz",
+        "shield": "make run-shield"}
 
-RUNS = {"pz": pz, "r3": r3, "wiring": wiring, "tradeoff": tradeoff, "mismatch": mismatch, "coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
+RUNS = {"shield": shield, "pz": pz, "r3": r3, "wiring": wiring, "tradeoff": tradeoff, "mismatch": mismatch, "coupling": coupling, "noise": noise, "track_step": track_step, "stress": stress, "cnm": cnm, "fold": fold, "crossings": crossings}
 
 
 def main():
