@@ -59,8 +59,9 @@ xcreference reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 
 * reset boost
 * the n-wells of reset_charge, reset_boost and reset_boostup sit on reset_top, which rises above vdd.
-xcreset_boost reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF
-xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ with the gate wiring, about 0.79 of vdd + vcm on the gate
+xcreset_boost1 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 1 pF in two units, so the switch channel moves the floating gate little
+xcreset_boost2 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ with the gate wiring, about 0.84 of vdd + vcm on the gate
 xreset_charge reset_top reset_gate vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opens as the gate rises, while the boost device joins it to the top
 xreset_bleed reset_top reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, so the top rests some 20 mV under vdd through reset_charge
 xreset_bottom reset_bottom reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the bottom through the charge sharing

@@ -39,7 +39,7 @@ SWITCH_TRACKS = ["reset_boost_stack", "reset_boost_gate", "reset_gate", "reset_b
 # the sampling capacitor last so that x leaves on the right edge
 CAPACITORS_LOGIC = ["xcreset_delay1", "xcreset_hold", "xcreference"]
 CAPACITORS_TOP = [
-    "xcreset_divide", "xcreset_boost",
+    "xcreset_divide", "xcreset_boost1", "xcreset_boost2",
     "xcsample1", "xcsample2", "xcsample3", "xcsample4",
 ]
 # vcm decoupling below the logic
