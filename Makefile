@@ -1,7 +1,7 @@
 CONFIG := signoff/rietrackhold.toml
 CORNER ?= tt
-BENCHES := tone step loop_hold loop_track offset noise power function startup
-REVIEW := noise track_step stress cnm fold crossings coupling mismatch tradeoff wiring r3 pz
+BENCHES := tone step loop_hold loop_track offset noise power function startup supply
+REVIEW := noise track_step stress cnm fold crossings coupling mismatch tradeoff wiring r3 pz mim supply
 SIM = build/signoff/rietrackhold.sim
 LEAVES := bootstrap_switch sampling_network input_stage output_stage bias_network
 PYTHON_EXE ?= python3
@@ -56,7 +56,7 @@ $(BENCHES):
 
 # the datasheet's curves, each from its own simulation, one after another
 plots: layout
-	for script in tone_ss_cold step_ss_hot loop_hold cnm read_instant; do python3 doc/plots/$$script.py || exit 1; done
+	for script in tone_ss_cold step_ss_hot loop_hold cnm read_instant supply; do python3 doc/plots/$$script.py || exit 1; done
 
 char:
 	python3 char/gmid.py
