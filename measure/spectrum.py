@@ -62,3 +62,11 @@ def harmonics_dbc(samples, tone_bin, orders):
         # an exactly empty bin would print as -inf
         levels[order] = 10 * math.log10(max(rest[place], 1e-30 * tone) / tone)
     return levels
+
+
+def amplitude(samples, place):
+    # peak amplitude of the component in one bin, from the one-sided power
+    power = power_spectrum(samples)
+    if not 1 <= place < power.size - 1:
+        raise ValueError(f"bin {place} lies outside 1 to {power.size - 2}")
+    return math.sqrt(2 * power[place])

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from measure import timing
-from measure.spectrum import (harmonic_bin, harmonics_dbc, power_spectrum,
-                              sfdr_db, sndr_db)
+from measure.spectrum import (amplitude, harmonic_bin, harmonics_dbc,
+                              power_spectrum, sfdr_db, sndr_db)
 
 POINTS = 64
 TONE_BIN = 15
@@ -139,3 +139,18 @@ def test_tone_script_refuses_short_record(post, wrdata, tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "outside the record" in result.stderr
+
+
+def test_amplitude_of_a_small_component():
+    # 300 uV at bin 10 beside the 0.5 V tone
+    samples = record([(10, 20 * math.log10(300e-6 / 0.5))])
+    assert amplitude(samples, 10) == pytest.approx(300e-6, rel=1e-6)
+    assert amplitude(samples, TONE_BIN) == pytest.approx(0.5, rel=1e-6)
+    assert amplitude(samples, 11) < 1e-12
+
+
+def test_amplitude_refuses_dc_and_nyquist():
+    with pytest.raises(ValueError, match="outside"):
+        amplitude(record(), 0)
+    with pytest.raises(ValueError, match="outside"):
+        amplitude(record(), POINTS // 2)
