@@ -211,7 +211,8 @@ def test_post_judges_boost_capacitors_only():
 
 
 def test_post_judges_thick_oxide_apart(tmp_path, post, parse):
-    # the same record with one reset driver drawn in thick oxide, whose 2.3 V then leaves the thin figure
+    # the same record with the reset switch itself in thick oxide: its 2.3 V from gate to out leaves
+    # the thin figure, and the thick one holds the 2.7 V gate against vss across the pull-down
     module = load_post()
     cells = tmp_path / "cells"
     cells.mkdir()
@@ -233,8 +234,8 @@ def test_post_judges_thick_oxide_apart(tmp_path, post, parse):
     result = post("stress", tmp_path, "--from", "500e-9", "--cells", str(cells))
     assert result.returncode == 0, result.stderr
     values = parse(result.stdout)
-    assert values["stress_thick_v"] == pytest.approx(2.3, abs=1e-4)
-    assert values["stress_reset_v"] < 2.0
+    assert values["stress_thick_v"] == pytest.approx(2.7, abs=1e-4)
+    assert values["stress_reset_v"] == pytest.approx(1.8, abs=1e-4)
 
 
 def test_post_fails_on_a_missing_net(tmp_path, post):
