@@ -26,11 +26,9 @@ save v(xinput.track_b) v(track) v(vdd) v(xinput.delay1_up) v(xinput.delay1)
 + v(xsample.xflip.gate) v(xsample.xflip.boost_top) v(xsample.xflip.boost_bottom)
 + v(xsample.xflip.boost_gate) v(xsample.xflip.boost_up) v(xsample.xflip.cascode_source)
 + v(xsample.xflip.pull_stack)
-+ v(x) v(xsample.reset_gate) v(xsample.reset_b) v(track_early) v(xsample.reset_d) v(xsample.reset_delay1)
-+ v(xsample.reset_dd)
-+ v(xsample.reset_nand1) v(xsample.reset_nand1_down) v(xsample.reset_close)
-+ v(xsample.reset_hold) v(vcm) v(xsample.reset_reference) v(xsample.reset_top)
-+ v(xsample.reset_bottom) v(xsample.reset_boost_gate) v(xsample.reset_boost_stack)
++ v(x) v(xsample.reset_gate) v(xsample.reset_b) v(track_early) v(xsample.reset_d) v(xsample.reset_hold)
++ v(xsample.reset_reference) v(xsample.reset_top) v(xsample.reset_bottom) v(xsample.reset_boost_gate)
++ v(xsample.reset_boost_stack) v(vcm)
 tran 20p 2.6u 0 20p
 set filetype = binary
 write stress.raw

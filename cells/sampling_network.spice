@@ -19,7 +19,7 @@ xflip out bottom hold vdd vss bootstrap_switch $ same cell as the input switch, 
 * reset switch
 * the gate rises to about 0.77 (vdd + vcm), at most 2.2 V at 1.9 V, so it stays within 1.9 V of
 * out at 0.4 V when the switch closes onto a held output at the bottom of the range
-xreset x reset_gate out vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wider for the lower gate, small for its injected charge
+xreset out reset_gate x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=0.725 pd=6.16 ps=0.58 $ two fingers, x on the shared middle diffusion for half the junction leakage
 
 * reset phases
 * every device whose terminals meet a logic node is thick oxide, because a node that swings
@@ -32,44 +32,33 @@ xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.
 xreset_invertp reset_b track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xreset_buffern reset_d reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xreset_bufferp reset_d reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38
-xreset_delay1n reset_delay1 reset_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, with its capacitor about 0.5 ns
-xreset_delay1p reset_delay1 reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.36 ps=3.36
-xcreset_delay1 reset_delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xreset_sharp1n reset_dd reset_delay1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xreset_sharp1p reset_dd reset_delay1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38
-
-* boost device closed while reset_d and reset_dd are high
-xreset_nand1pa reset_nand1 reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
-xreset_nand1pb reset_nand1 reset_dd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
-xreset_nand1na reset_nand1 reset_d reset_nand1_down vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_nand1nb reset_nand1_down reset_dd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_andn reset_close reset_nand1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xreset_andp reset_close reset_nand1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38
 
 * capacitor bottom held until the boost device has closed
-xreset_holdn reset_hold reset_close vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, so the charge has moved to the gate first
-xreset_holdp reset_hold reset_close vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
+xreset_holdn reset_hold reset_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, so the charge has moved to the gate first
+xreset_holdp reset_hold reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
 xcreset_hold reset_hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* private vcm copy for the reset boost
-* the boost capacitor bottom is lifted to this node and not to out, so the charge it draws at
-* each edge never reaches the op-amp loop while x is being sampled.
-xreference vcm reset_reference vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 47k, 50 ns with creference
-xcreference reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+* level for the capacitor bottom, half of vdd
+* the bottom draws about 0.9 pC at each lift. taken from vdd, that charge never reaches vcm,
+* the op-amp's reference, which would still be recovering at the sampling instant.
+xreference_up vdd reset_reference vss sky130_fd_pr__res_high_po w=0.35 l=53 $ about 50k each, 18 uA
+xreference_down reset_reference vss vss sky130_fd_pr__res_high_po w=0.35 l=53
+xcreference1 reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF with its pair, the lift sags it by about 0.2 V
+xcreference2 reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * reset boost
 * the n-wells of reset_charge, reset_boost and reset_boostup sit on reset_top, which rises above vdd.
 xcreset_boost1 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 1 pF in two units, so the switch channel moves the floating gate little
 xcreset_boost2 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ with the gate wiring, about 0.84 of vdd + vcm on the gate
-xreset_charge reset_top reset_gate vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opens as the gate rises, while the boost device joins it to the top
+xreset_charge reset_top reset_d vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xreset_bleed reset_top reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, so the top rests some 20 mV under vdd through reset_charge
 xreset_bottom reset_bottom reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the bottom through the charge sharing
 xreset_follow reset_reference reset_gate reset_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_boost reset_gate reset_boost_gate reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset_boost reset_gate reset_boost_gate reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, the gate must reach its level within a few ns of track
 xreset_boostup reset_boost_gate reset_gate reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follows the gate, so no phase edge reaches the top
-xreset_boostcas reset_boost_gate vdd reset_boost_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the edge of reset_close off the top, and small for its channel charge
-xreset_boostdn reset_boost_stack reset_close vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_boostup
+xreset_boostcas reset_boost_gate vdd reset_boost_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps the edge of reset_d off the top
+xreset_boostdn reset_boost_stack reset_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_boostup
 
 * reset gate pull-down
 xreset_pull reset_gate reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole circuit was brought up,
-with its cause and the fix taken. Every figure comes from a simulation of the
-schematic; the bench or run that made it is named in its entry.
+Each entry is a failure met while the circuit was brought up, with its cause
+and the fix taken. The bench or run that made each figure is named in its
+entry, and figures come from the schematic unless the entry says that the
+leaves or the whole track-and-hold were extracted.
 
 Reference stack left open
 -------------------------
@@ -285,3 +286,69 @@ significant figures in seconds, a level's end and the next level's start fell
 on the same time. The times are now written in nanoseconds to a picosecond,
 and tests/test_fit.py checks that every level holds through the track phase
 before its edge.
+
+Thin-oxide drivers at the highest supply
+----------------------------------------
+
+Redrawn with a lower boost, the reset switch itself stayed near 1.75 V, but
+every device of its phase logic read 1.90 to 1.99 V at ff, 1.9 V, -40 C in the
+stress bench (schematic), and 2.19 V on the delay stage once extracted. Each
+logic node overshoots its rail at an edge through gate-drain capacitance, and
+at vdd = 1.9 V any overshoot puts the next gate or the holding device past
+1.9 V; even the phase pin reads 0.1 mV over. Every device whose terminals
+meet a logic node is now thick oxide (nfet_g5v0d10v5, pfet_g5v0d10v5), and
+only the reset switch and the device that lifts the capacitor bottom stay
+thin.
+
+Reset boost capacitor past vdd at turn-on
+-----------------------------------------
+
+With the logic on thick oxide, the boost capacitor of the reset switch still
+read above 1.9 V in the stress bench at ff_cold (schematic):
+
+- Released before the boost device closed, the capacitor bottom floated while
+  the top shared its charge with the gate, fell to -0.7 V and left 1.906 V
+  across the capacitor. The bottom is now held until the charge has reached
+  the gate.
+- A charge device with a gate of its own lifted the top as it opened
+  (1.904 V). Its gate is now the reset gate, which the boost device has
+  joined to the top by then. A 8 fF capacitor from the top to a falling
+  phase, tried first, carried that phase's own overshoot onto the top
+  (1.9006 V).
+- The edge of reset_close reached the top through the boost device's gate
+  (1.9008 to 1.9086 V with a slowed edge). A cascode now shields that gate
+  from reset_close (1.90002 V).
+
+With the leaves extracted the thick logic is slower, and a bottom release on
+its own delayed phase came before the boost device had closed (1.9155 V). The
+release now follows reset_close through a slow inverter. The extracted
+wiring then coupled reset_close and track_early onto the top and the gate
+tracks (2.5 and 8.5 fF, 1.9057 V); those tracks now run between the capacitor
+bottom and the quiet vcm copy. The top, recharged to exactly vdd, still read
+0.1 mV over for 60 ns after each track, so a 1 uA bleed through a long
+thick nfet keeps it 20 to 27 mV under vdd through the charge device. The
+first bleed left the top 91 mV low at ff_cold, and the reset switch at
+1083 ohm at ss_hot (reset_resistance, sampling_network configuration), so
+the charge device is now 1.5 um wide.
+
+Floating reset gate and SFDR
+----------------------------
+
+With a 250 fF boost capacitor and the gate near 1.95 V at ss_hot, SFDR with
+the leaves extracted fell from 84.0 to 73.8 dB at ss_hot and to 75.4 dB at
+ss_cold (tone bench), with HD2 to HD9 all raised; the schematic stayed at
+90.8 dB. The held error carried 0.09 mV rms that no polynomial of the present
+and previous sample explained. The gate floats through track, and the
+channel of the reset switch, which starts at the previous held output, moved
+it by 14 mV between samples, so the switch's resistance in the path of the
+tracking current changed from sample to sample. A 500 fF capacitor with a
+0.84 boost ratio gave 80.4 dB, and 1 pF with the same ratio 84.0 dB.
+
+Injection of a wider reset switch
+---------------------------------
+
+At the lower gate the reset switch was first made 7.5 um wide, which put the
+held output 2.9 mV (tt) and 3.5 mV (ff_cold) below the input in the function
+bench (schematic), against 1.0 to 1.4 mV before. At 5 um it carries
+0.95 mV (tt) and 1.82 mV (ff_cold) with the leaves extracted, and the
+reset_resistance row of the sampling network reads 167 to 415 ohm.

@@ -20,30 +20,30 @@ FLIP_NETS = {"vss": "vss", "vdd": "vdd", "track": "hold", "vin": "out", "bottom"
 LEFT_PORTS = ["vss", "vdd", "hold", "out", "bottom"]
 RIGHT_PORTS = ["x", "vcm", "track_early"]
 
-ROTATED = {"xreference"}
+ROTATED = {"xreference_up", "xreference_down"}
+
+# the reset switch in two fingers, with x on the shared middle diffusion, and the wide boost device in four
+FINGERS = {"xreset": 2, "xreset_boost": 4}
 
 # the reset phase logic sits above the channel at the left and the reset switch with its
 # boost and pull-down below it at the right, so that their stubs never meet
 LOGIC = [
-    "xreset_invertn", "xreset_invertp", "xreset_buffern", "xreset_bufferp",
-    "xreset_delay1n", "xreset_delay1p", "xreset_sharp1n", "xreset_sharp1p",
-    "xreset_nand1pa", "xreset_nand1pb", "xreset_nand1na", "xreset_nand1nb", "xreset_andn", "xreset_andp",
-    "xreset_holdn", "xreset_holdp",
+    "xreset_invertn", "xreset_invertp", "xreset_buffern", "xreset_bufferp", "xreset_holdn", "xreset_holdp",
 ]
 SWITCH = [
-    "xreset_pull", "xreference", "xreset_bottom", "xreset_boostdn", "xreset_boostcas", "xreset_boostup",
+    "xreset_pull", "xreference_up", "xreference_down", "xreset_bottom", "xreset_boostdn", "xreset_boostcas", "xreset_boostup",
     "xreset_follow", "xreset_charge", "xreset_bleed", "xreset_boost", "xreset",
 ]
 SWITCH_TRACKS = ["reset_boost_stack", "reset_boost_gate", "reset_gate", "reset_bottom", "reset_top", "reset_reference"]
-# delay and reference capacitors over the logic; the rest right-aligned over the switch,
+# delay capacitors over the logic; the rest right-aligned over the switch,
 # the sampling capacitor last so that x leaves on the right edge
-CAPACITORS_LOGIC = ["xcreset_delay1", "xcreset_hold", "xcreference"]
+CAPACITORS_LOGIC = ["xcreset_hold"]
 CAPACITORS_TOP = [
     "xcreset_divide", "xcreset_boost1", "xcreset_boost2",
     "xcsample1", "xcsample2", "xcsample3", "xcsample4",
 ]
-# vcm decoupling below the logic
-CAPACITORS_BOTTOM = ["xcdecouple1", "xcdecouple2", "xcdecouple3", "xcdecouple4"]
+# vcm decoupling and the capacitor-bottom level below the logic
+CAPACITORS_BOTTOM = ["xcdecouple1", "xcdecouple2", "xcdecouple3", "xcdecouple4", "xcreference1", "xcreference2"]
 
 # the thick-oxide devices' n-wells need 2 um from any other well
 GAP = 2.1
@@ -65,9 +65,10 @@ LAYER = {
 def generator_of(name, model, parameters):
     kind = model.replace("sky130_fd_pr__", "")
     if kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        fingers = FINGERS.get(name, 1)
         return model, {
-            "w": parameters["w"], "l": parameters["l"],
-            "nf": 1, "m": 1, "guard": 1, "topc": 1, "botc": 0, "viagb": 100}
+            "w": round(float(parameters["w"]) / fingers, 4), "l": parameters["l"],
+            "nf": fingers, "m": 1, "guard": 1, "topc": 1, "botc": 0, "viagb": 100}
     if kind == "cap_mim_m3_1":
         return model, {"w": parameters["w"], "l": parameters["l"]}
     if kind == "res_high_po" and float(parameters["w"]) == 0.35:
@@ -259,6 +260,7 @@ def main():
 
     # stubs from every exit to the track of its net
     stubs = []
+    vias = []
     for net, x, y, kind in exits:
         ty = track_y[net]
         if kind == "m1":
@@ -272,7 +274,10 @@ def main():
         else:
             stub = db.DBox(x - 0.3, min(y, ty) - 0.25, x + 0.3, max(y, ty) + 0.25)
             drawing.box("m4", stub.left, stub.bottom, stub.right, stub.top)
-            drawing.centred("via3", x, ty, 0.2, 0.2)
+            # stubs of one net that land side by side share a via
+            if not any(net == other and abs(x - other_x) < 0.6 for other, other_x in vias):
+                drawing.centred("via3", x, ty, 0.2, 0.2)
+                vias.append((net, x))
             stubs.append((net, "m4", stub))
     check_stubs(stubs)
 
