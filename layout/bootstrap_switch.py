@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -17,7 +18,9 @@ WORK = f"build/layout/{CELL}"
 # port tracks run the full width at the bottom of the channel, so a parent can continue them
 PORTS = ["vss", "vdd", "track", "vin", "bottom"]
 
-FINGERS = {"xmain": 16, "xboost": 4, "xbottomhold": 3, "xsharp4p": 2}
+FINGERS = {"xmain": 16}
+# thick-oxide fingers at most this wide, so that the rows keep a common height
+THICK_FINGER = 5.0
 
 # the phase logic sits above the channel at the left and the switch, boost and pull-down
 # devices below it at the right, so that the short stubs of the phase logic never meet
@@ -29,19 +32,18 @@ LOGIC = [
     "xdelay3pb", "xdelay3pa", "xdelay3na", "xdelay3nb", "xsharp3n", "xsharp3p",
     "xsharp4n", "xsharp4p",
 ]
+# the thin-oxide devices end the switch row, clear of the thick devices' oxide markers
 SWITCH = [
     "xpark1", "xpark2", "xpull1", "xpull2",
     "xboostupa", "xboostupb", "xboostdn", "xbottom", "xbottomhold",
-    "xboosthold", "xcascode", "xfollow", "xboost", "xcharge", "xmain", "xseries",
+    "xboosthold", "xbleed", "xcascode", "xcharge", "xboost", "xfollow", "xmain", "xseries",
 ]
-# small capacitors over the phase logic, the boost capacitors right-aligned over the switch
-CAPACITORS_LEFT = [
-    "xctrack_b", "xcdelay1", "xctrack_d", "xcdelay2", "xctrack_dd", "xcdelay3",
-    "xctrack_ddd", "xcdischarge", "xccascode_source", "xcboost_up",
-]
+# delay capacitor over the phase logic, the boost capacitors right-aligned over the switch
+CAPACITORS_LEFT = ["xcdelay3"]
 CAPACITORS_RIGHT = ["xcboost2", "xcboost"]
 
-GAP = 1.7
+# the high-voltage n-wells keep 2 um to every other n-well, of any net
+GAP = 2.1
 SPACE = 0.5
 TRACK = 0.4
 STUB = 0.2
@@ -62,8 +64,10 @@ LAYER = {
 
 def generator_of(name, model, parameters):
     kind = model.replace("sky130_fd_pr__", "")
-    if kind in ("nfet_01v8", "pfet_01v8"):
+    if kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"):
         fingers = FINGERS.get(name, 1)
+        if "g5v0d10v5" in kind:
+            fingers = math.ceil(float(parameters["w"]) / THICK_FINGER)
         return model, {
             "w": round(float(parameters["w"]) / fingers, 4), "l": parameters["l"],
             "nf": fingers, "m": 1, "guard": 1, "topc": 1, "botc": 0, "viagb": 100}

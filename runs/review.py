@@ -9,10 +9,17 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.netlist import read_subcircuits  # noqa: E402
+
 BUILD = ROOT / "build" / "runs"
 CONFIG = "runs/runs.toml"
 EXTRACTED = "runs/extracted.toml"
+DRAWN = "signoff/rietrackhold.toml"
 WORKERS = 6
+STRESS_DECK = "benches/stress.sp"
+STRESS_POST = "python3 benches/post/stress.py --from 500e-9"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 
 
@@ -47,14 +54,16 @@ def simulate(config, bench, corner, tag, at=None):
     return figures(folders[0])
 
 
-def variant(tag, edits):
-    # a copy of the cells with the given replacements, and a configuration that simulates it
+def variant(tag, edits, sources=None):
+    # a copy of the cells with the given replacements, and a configuration that simulates it;
+    # sources names another netlist for a cell file
     folder = BUILD / "variants" / tag
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    sources = sources or {}
     for cell in (ROOT / "cells").glob("*.spice"):
-        text = cell.read_text()
+        text = (ROOT / sources[cell.name]).read_text() if cell.name in sources else cell.read_text()
         for file, pattern, replacement in edits:
             if file == cell.name:
                 text, count = re.subn(pattern, replacement, text, flags=re.M)
@@ -63,9 +72,29 @@ def variant(tag, edits):
         (folder / cell.name).write_text(text)
     config = (ROOT / CONFIG).read_text().replace('schematic = "cells/{cell}.spice"',
                                                  f'schematic = "build/runs/variants/{tag}/{{cell}}.spice"')
+
+    # the stress bench reads the devices of the copy and saves every net of its switch
+    relative = folder.relative_to(ROOT)
+    config = config.replace(f'deck = "{STRESS_DECK}"', f'deck = "{stress_deck(folder).relative_to(ROOT)}"')
+    config = config.replace(f'post = "{STRESS_POST}"', f'post = "{STRESS_POST} --cells {relative}"')
     path = BUILD / "variants" / f"{tag}.toml"
     path.write_text(config)
     return str(path.relative_to(ROOT))
+
+
+def stress_deck(folder):
+    deck = (ROOT / STRESS_DECK).read_text()
+    ports, instances = read_subcircuits([folder / "bootstrap_switch.spice"])["bootstrap_switch"]
+    nets = sorted({net for _, names, _ in instances for net in names} - set(ports))
+    missing = [net for net in nets if f"v(xinput.{net})" not in deck]
+    if missing:
+        saves = " ".join(f"v({path}.{net})" for net in missing for path in ("xinput", "xsample.xflip"))
+        deck, count = re.subn(r"^(tran .*)$", rf"save {saves}\n\1", deck, count=1, flags=re.M)
+        if count != 1:
+            raise RunFailed(f"no tran line in {STRESS_DECK}")
+    path = folder / "stress.sp"
+    path.write_text(deck)
+    return path
 
 
 def miller(side):
@@ -79,8 +108,8 @@ def resize(cell, instance, width, length):
             rf"\1 w={width:g} l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-def parallel(jobs):
-    with ThreadPoolExecutor(WORKERS) as pool:
+def parallel(jobs, workers=WORKERS):
+    with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(simulate, *job) for job in jobs]
         results = []
         for future in futures:
@@ -102,7 +131,9 @@ def write(name, lines):
               "crossings": "simulations with every leaf extracted from its layout",
               "mismatch": "simulations with every leaf extracted from its layout",
               "r3": "simulations with every leaf extracted from its layout, and the model fitted to them",
-              "pz": "ngspice .pz on the schematic and on the leaves extracted from their layouts"}.get(name, "simulations of the schematic")
+              "pz": "ngspice .pz on the schematic and on the leaves extracted from their layouts",
+              "stress": "simulations of the schematic (the attempts) and of the leaves extracted from their layouts "
+                        "(the switch as drawn)"}.get(name, "simulations of the schematic")
     lines = [f"Written by runs/review.py ({MAKE[name]}) from {source}.", ""] + lines
     text = "\n".join(lines) + "\n"
     (ROOT / "runs" / f"{name}.md").write_text(text)
@@ -175,17 +206,113 @@ def damping(pm):
     return (low + high) / 2
 
 
+# thin-oxide switch as drawn before the thick-oxide phase logic, and edits of it
+THIN_SWITCH = {"bootstrap_switch.spice": "runs/decks/bootstrap_thin.spice"}
+INPUT_FILTER = [
+    ("bootstrap_switch.spice", r"^(\* phase inverters\n)",
+     r"* input filter\nxedgeres track edge vss sky130_fd_pr__res_high_po w=0.35 l=3.5\n"
+     r"xcedge edge vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n\n\1"),
+    ("bootstrap_switch.spice", r"^(xinvert[np] track_b|xdelay1[pn]a delay1) track ", r"\1 edge "),
+]
+INPUT_BUFFER = [
+    ("bootstrap_switch.spice", r"^(\* phase inverters\n)",
+     r"* input buffer with a slow edge\n"
+     r"xedge1n edge_b track vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n"
+     r"xedge1p edge_b track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+     r"xcedge_b edge_b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5\n"
+     r"xedge2n edge edge_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n"
+     r"xedge2p edge edge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+     r"xcedge edge vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5\n\n\1"),
+    ("bootstrap_switch.spice", r"^(xinvert[np] track_b|xdelay1[pn]a delay1) track ", r"\1 edge "),
+]
+LOWER_RATIO = [("bootstrap_switch.spice", r"^xcboost2 .*\n", "")]
+NO_BLEED = [("bootstrap_switch.spice", r"^xbleed .*\n", "")]
+
+STRESS_ATTEMPTS = {
+    "thin oxide, as drawn before": ([], THIN_SWITCH),
+    "thin, phase input through 10 kohm and 50 fF": (INPUT_FILTER, THIN_SWITCH),
+    "thin, two-stage input buffer with a slow edge": (INPUT_BUFFER, THIN_SWITCH),
+    "thin, boost ratio lowered (xcboost2 removed)": (LOWER_RATIO, THIN_SWITCH),
+    "thick-oxide logic and drivers, capacitor charged to vdd": (NO_BLEED, None),
+    "thick-oxide logic and drivers, xbleed (as drawn)": ([], None),
+}
+HOT = "temp=105"
+
+
+def input_path(tag, corner):
+    # loop_track logs the input path resistance of each output level
+    logs = sorted((BUILD / "out" / f"{tag}.loop_track.{corner}" / "spec" / "loop_track").glob(f"{corner}*/run.log"))
+    found = [float(item) for log in logs for item in re.findall(r"input switch ([-0-9.e+]+) ohm", log.read_text())]
+    if len(found) != 3:
+        raise RunFailed(f"loop_track at {corner} ({tag}) logged {len(found)} input path resistances, not 3")
+    return min(found), max(found)
+
+
 def stress():
-    cells = {"bootstrap_switch": "bootstrap_stress", "sampling_network, reset switch": "reset_stress"}
-    temperatures = {"ff, 1.9 V, -40 C": ("stress", None), "ff, 1.9 V, 105 C": ("stress105", "temp=105")}
-    results = []
-    for bench in cells.values():
-        results += parallel([(CONFIG, bench, "ff_cold", tag, at) for tag, at in temperatures.values()])
-    results = iter(results)
-    rows = ["| cell | run | stress_max_v | limit (vdd) |", "|---|---|---|---|"]
-    for name in cells:
-        for label in temperatures:
-            rows.append(f"| {name} | {label} | {cell(value(next(results), 'stress_max_v'), '{:.3f}')} | 1.9 |")
+    # attempts on the input and flip switches, one cell, each on the schematic at ff, 1.9 V
+    jobs, tags = [], {}
+    for number, (label, (edits, sources)) in enumerate(STRESS_ATTEMPTS.items()):
+        tag = f"stress_attempt{number}"
+        tags[label] = tag
+        config = variant(tag, edits, sources)
+        jobs += [(config, "stress", "ff_cold", tag), (config, "stress", "ff_cold", tag + "_hot", HOT),
+                 (config, "bootstrap_stress", "ss_cold", tag), (config, "loop_track", "ss_hot", tag),
+                 (config, "tone", "ss_hot", tag)]
+    results = iter(parallel(jobs, workers=2))
+    rows = ["| attempt | input, -40 C (V) | input, 105 C (V) | flip, -40 C (V) | flip, 105 C (V) | "
+            "turn-off at ss_cold (ns) | input path at ss_hot (ohm) | SFDR at ss_hot (dB) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for label, tag in tags.items():
+        cold, hot, timing, loop, tone = (next(results) for _ in range(5))
+        try:
+            path = f"{input_path(tag, 'ss_hot')[1]:.1f}" if not isinstance(loop, Exception) else "failed"
+        except RunFailed:
+            path = "failed"
+        rows.append(f"| {label} | {cell(value(cold, 'stress_input_v'), '{:.4f}')} | {cell(value(hot, 'stress_input_v'), '{:.4f}')} | "
+                    f"{cell(value(cold, 'stress_flip_v'), '{:.4f}')} | {cell(value(hot, 'stress_flip_v'), '{:.4f}')} | "
+                    f"{cell(value(timing, 'gate_low_ns'))} | {path} | {cell(value(tone, 'sfdr_db'), '{:.1f}')} |")
+    rows += ["", "Schematic of every leaf, ff, 1.9 V. The turn-off is the boosted gate below 0.3 V after the fall of "
+             "track (bootstrap_stress); the input path is the largest of the three levels of loop_track.", ""]
+
+    # the switch as drawn, every leaf extracted
+    corners = ["tt", "ss_hot", "ff_cold", "ss_cold"]
+    drawn = [(DRAWN, "stress", corner, "drawn") for corner in corners] + [(DRAWN, "stress", "ff_cold", "drawn_hot", HOT)]
+    drawn += [(DRAWN, "loop_track", corner, "drawn") for corner in corners]
+    drawn += [(DRAWN, "tone", corner, "drawn") for corner in ("tt", "ss_hot", "ss_cold")]
+    drawn += [(DRAWN, "function", corner, "drawn") for corner in ("tt", "ff_cold")]
+    drawn += [(DRAWN, "step", "ss_hot", "drawn"), (DRAWN, "power", "tt", "drawn"), (DRAWN, "model_check", "tt", "drawn")]
+    results = iter(parallel(drawn, workers=2))
+    rows += ["| run | thin oxide, input (V) | thin oxide, flip (V) | thick oxide (V) | reset switch (V) |", "|---|---|---|---|---|"]
+    for label in corners + ["ff_cold, 105 C"]:
+        values = next(results)
+        rows.append(f"| {label} | {cell(value(values, 'stress_input_v'), '{:.4f}')} | {cell(value(values, 'stress_flip_v'), '{:.4f}')} | "
+                    f"{cell(value(values, 'stress_thick_v'), '{:.4f}')} | {cell(value(values, 'stress_reset_v'), '{:.4f}')} |")
+    rows += ["", "| corner | track phase margin (deg) | input path (ohm) |", "|---|---|---|"]
+    for corner in corners:
+        values = next(results)
+        try:
+            low, high = input_path("drawn", corner) if not isinstance(values, Exception) else (None, None)
+            path = f"{low:.1f} to {high:.1f}" if low is not None else "failed"
+        except RunFailed:
+            path = "failed"
+        rows.append(f"| {corner} | {cell(value(values, 'pm_deg'), '{:.1f}')} | {path} |")
+    rows += ["", "| row | corner | figure |", "|---|---|---|"]
+    for corner in ("tt", "ss_hot", "ss_cold"):
+        rows.append(f"| SFDR (dB) | {corner} | {cell(value(next(results), 'sfdr_db'), '{:.1f}')} |")
+    for corner in ("tt", "ff_cold"):
+        rows.append(f"| function error (mV) | {corner} | {cell(value(next(results), 'error_mv'), '{:.3f}')} |")
+    rows.append(f"| settling error (mV) | ss_hot | {cell(value(next(results), 'settle_error_mv'), '{:.3f}')} |")
+    rows.append(f"| power (mW) | tt | {cell(value(next(results), 'power_mw'), '{:.3f}')} |")
+    rows.append(f"| model minus transistor SFDR (dB) | tt | {cell(value(next(results), 'sfdr_delta_db'))} |")
+    rows += ["", "Every leaf extracted from its layout (signoff/rietrackhold.toml); the stress runs end at ff, 1.9 V "
+             "with a held output of 1.4 V and then 0.4 V. The thin-oxide limit is 1.9 V; thick-oxide devices are rated 5 V.", ""]
+
+    # reset switch, block bench of the sampling network
+    results = iter(parallel([(CONFIG, "reset_stress", "ff_cold", "reset"), (CONFIG, "reset_stress", "ff_cold", "reset_hot", HOT)],
+                            workers=2))
+    rows += ["| sampling network, reset switch | stress_max_v | limit (vdd) |", "|---|---|---|"]
+    for label in ("ff, 1.9 V, -40 C", "ff, 1.9 V, 105 C"):
+        rows.append(f"| {label} | {cell(value(next(results), 'stress_max_v'), '{:.3f}')} | 1.9 |")
     write("stress", rows)
 
 
