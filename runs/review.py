@@ -271,8 +271,9 @@ def stress():
         rows.append(f"| {label} | {cell(value(cold, 'stress_input_v'), '{:.4f}')} | {cell(value(hot, 'stress_input_v'), '{:.4f}')} | "
                     f"{cell(value(cold, 'stress_flip_v'), '{:.4f}')} | {cell(value(hot, 'stress_flip_v'), '{:.4f}')} | "
                     f"{cell(value(timing, 'gate_low_ns'))} | {path} | {cell(value(tone, 'sfdr_db'), '{:.1f}')} |")
-    rows += ["", "Schematic of every leaf, ff, 1.9 V. The turn-off is the boosted gate below 0.3 V after the fall of "
-             "track (bootstrap_stress); the input path is the largest of the three levels of loop_track.", ""]
+    rows += ["", "Every leaf from its schematic. The stress figures are at ff, 1.9 V, -40 C and 105 C; the turn-off is the "
+             "boosted gate below 0.3 V after the fall of track (bootstrap_stress); the input path is the largest of the "
+             "three levels of loop_track.", ""]
 
     # the switch as drawn, every leaf extracted
     corners = ["tt", "ss_hot", "ff_cold", "ss_cold"]
@@ -304,8 +305,9 @@ def stress():
     rows.append(f"| settling error (mV) | ss_hot | {cell(value(next(results), 'settle_error_mv'), '{:.3f}')} |")
     rows.append(f"| power (mW) | tt | {cell(value(next(results), 'power_mw'), '{:.3f}')} |")
     rows.append(f"| model minus transistor SFDR (dB) | tt | {cell(value(next(results), 'sfdr_delta_db'))} |")
-    rows += ["", "Every leaf extracted from its layout (signoff/rietrackhold.toml); the stress runs end at ff, 1.9 V "
-             "with a held output of 1.4 V and then 0.4 V. The thin-oxide limit is 1.9 V; thick-oxide devices are rated 5 V.", ""]
+    rows += ["", "Every leaf extracted from its layout (signoff/rietrackhold.toml). The stress bench holds outputs of 1.4 V "
+             "and then 0.4 V and judges the tracks that follow. The thin-oxide limit is 1.9 V; thick-oxide devices are "
+             "rated 5 V.", ""]
 
     # reset switch, block bench of the sampling network
     results = iter(parallel([(CONFIG, "reset_stress", "ff_cold", "reset"), (CONFIG, "reset_stress", "ff_cold", "reset_hot", HOT)],
