@@ -215,12 +215,12 @@ only to about 1.925 V at the cost of another 0.5 ns of turn-off, which the
 5 ns gap between hold and track cannot spare at ss_cold. A kick from a 0.3 ns
 phase edge is never zero, so the bound of vdd stays open.
 
-The new reset stress bench (``benches/blocks/reset_stress.sp``, the whole
-track-and-hold) showed a larger fault: the reset switch closes onto the held
+A reset stress bench of the whole track-and-hold (since replaced by the
+stress bench) showed a larger fault: the reset switch closes onto the held
 output with its gate already boosted from the private vcm copy, so with a held
 output of 0.4 V its gate-to-source voltage reaches 2.24 V and stays above
-1.9 V for about 60 ns while the op-amp brings out back to vcm. The fix needs a
-lower or a later boost and is open in signoff/pending.
+1.9 V for about 60 ns while the op-amp brings out back to vcm. The reset
+switch was then redesigned with a lower boost (below).
 
 Later reset pull-down and SFDR
 ------------------------------
