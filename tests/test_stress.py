@@ -178,7 +178,8 @@ def test_post_reports_each_switch(tmp_path, post, parse):
     # a boosted reset gate 2.3 V above a 0.4 V output after 500 ns; the same peak before it is not judged
     columns["xsample.reset_gate"] = np.where(time > 0.55e-6, 2.7, np.where(time < 0.2e-6, 3.5, 0.9))
     columns["out"] = np.where(time > 0.55e-6, 0.4, 0.9)
-    # the input switch boosted 1.7 V above its channel; its logic, on thick oxide, sits across vdd
+    # the input switch boosted 1.7 V above its channel; the thick-oxide reset pull-down holds the
+    # 2.7 V gate against vss
     columns["xinput.gate"] = np.where(time > 0.55e-6, 2.6, 0.9)
     names = ["time"] + [f"v({net})" for net in nets]
     write_raw(tmp_path / "stress.raw", names, [time] + [columns[net] for net in nets])
@@ -189,7 +190,7 @@ def test_post_reports_each_switch(tmp_path, post, parse):
     assert values["stress_reset_v"] == pytest.approx(2.3, abs=1e-4)
     assert values["stress_input_v"] == pytest.approx(1.7, abs=1e-4)
     assert values["stress_flip_v"] == pytest.approx(0.9, abs=1e-4)
-    assert values["stress_thick_v"] == pytest.approx(1.8, abs=1e-4)
+    assert values["stress_thick_v"] == pytest.approx(2.7, abs=1e-4)
     assert values["stress_v"] == pytest.approx(2.3, abs=1e-4)
     assert "xsample.xreset" in (tmp_path / "stress.md").read_text()
 
