@@ -28,7 +28,7 @@ save v(xinput.track_b) v(track) v(vdd) v(xinput.delay1_up) v(xinput.delay1)
 + v(xsample.xflip.pull_stack)
 + v(x) v(xsample.reset_gate) v(xsample.reset_b) v(track_early) v(xsample.reset_d) v(xsample.reset_hold)
 + v(xsample.reset_reference) v(xsample.reset_top) v(xsample.reset_bottom) v(xsample.reset_boost_gate)
-+ v(xsample.reset_boost_stack)
++ v(xsample.reset_boost_stack) v(xsample.reset_e) v(xsample.reset_pulse) v(xsample.reset_pulse_down)
 tran 20p 2.6u 0 20p
 set filetype = binary
 write stress.raw

@@ -23,15 +23,16 @@ RIGHT_PORTS = ["x", "vcm", "track_early"]
 ROTATED = {"xreference_up", "xreference_down"}
 
 # the reset switch in two fingers, with x on the shared middle diffusion, and the wide boost device in four
-FINGERS = {"xreset": 2, "xreset_boost": 4}
+FINGERS = {"xreset": 2, "xreset_boost": 4, "xreset_drive": 2}
 
 # the reset phase logic sits above the channel at the left and the reset switch with its
 # boost and pull-down below it at the right, so that their stubs never meet
 LOGIC = [
-    "xreset_invertn", "xreset_invertp", "xreset_buffern", "xreset_bufferp", "xreset_holdn", "xreset_holdp",
+    "xreset_invertn", "xreset_invertp", "xreset_buffern", "xreset_bufferp", "xreset_lagn", "xreset_lagp",
+    "xreset_pulsepa", "xreset_pulsepb", "xreset_pulsena", "xreset_pulsenb", "xreset_holdn", "xreset_holdp",
 ]
 SWITCH = [
-    "xreset_pull", "xreference_up", "xreference_down", "xreset_bottom", "xreset_boostdn", "xreset_boostcas", "xreset_boostup",
+    "xreset_pull", "xreset_drive", "xreference_up", "xreference_down", "xreset_bottom", "xreset_boostdn", "xreset_boostcas", "xreset_boostup", "xreset_boostkeep",
     "xreset_follow", "xreset_charge", "xreset_bleed", "xreset_boost", "xreset",
 ]
 SWITCH_TRACKS = ["reset_boost_stack", "reset_boost_gate", "reset_gate", "reset_bottom", "reset_top", "reset_reference"]
