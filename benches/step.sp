@@ -15,6 +15,10 @@ bhold ph_hold 0 v = max(v(hold_train), v(stretch))
 btrack ph_track 0 v = min(v(track_train), {vdd} - v(stretch))
 bearly ph_early 0 v = min(v(early_train), {vdd} - v(stretch))
 
+* at the default tolerance the held values carry tens of microvolts of solver error, which
+* the spectrum and the model's fits would read as distortion
+.option reltol=1e-4
+
 .control
 tran 0.5n 11.1u 0 1n
 wrdata step.dat v(out)

@@ -3,6 +3,10 @@
 vsup vdd 0 {vdd}
 .include benches/fixture/clocks.spice
 
+* at the default tolerance the held values carry tens of microvolts of solver error, which
+* the spectrum and the model's fits would read as distortion
+.option reltol=1e-4
+
 .control
 tran 0.5n 15.75u 0 1n
 wrdata static.dat v(out) v(sig)
