@@ -17,17 +17,17 @@ xcdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xflip out bottom hold vdd vss bootstrap_switch $ same cell as the input switch, 148 ohm at ss_hot
 
 * reset switch
-* the gate rises to about 0.77 (vdd + vcm), at most 2.2 V at 1.9 V, so it stays within 1.9 V of
-* out at 0.4 V when the switch closes onto a held output at the bottom of the range
+* the gate is driven to vdd and then boosted to about 1.2 vdd, 2.2 V at ff and 1.9 V, so it
+* stays within 1.9 V of out when the switch closes onto a held output at the bottom of the range
 xreset out reset_gate x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=0.725 pd=6.16 ps=0.58 $ two fingers, x on the shared middle diffusion for half the junction leakage
 
 * reset phases
 * every device whose terminals meet a logic node is thick oxide, because a node that swings
 * rail to rail overshoots at each edge, and at 1.9 V any overshoot is past the thin oxide's limit.
-* reset_d and reset_dd follow track_early. when it rises the boost device closes while the
-* capacitor bottom is held, and the bottom is released only once the charge has reached the gate.
-* when it falls the gate pull-down opens the boost device through reset_boostup, and the charge
-* device refills the top from below vdd, so the capacitor never holds more than vdd.
+* when track_early rises the gate is driven to vdd, the boost device closes on reset_d while
+* the capacitor bottom is held, and the bottom is released on reset_hold some ns later. when it
+* falls the gate pull-down opens the boost device through reset_boostup, and the charge device
+* refills the top from below vdd, so the capacitor never holds more than vdd.
 xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_invertp reset_b track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xreset_buffern reset_d reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -58,9 +58,9 @@ xcreference2 reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * reset boost
 * the n-wells of reset_charge, reset_boost and reset_boostup sit on reset_top, which rises above vdd.
-xcreset_boost1 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 1 pF in two units, so the switch channel moves the floating gate little
+xcreset_boost1 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 1 pF in two units, so the channel moves the floating gate little
 xcreset_boost2 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ with the gate wiring, about 0.84 of vdd + vcm on the gate
+xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ with the gate wiring, a 0.84 boost ratio
 xreset_charge reset_top reset_d vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xreset_bleed reset_top reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA, so the top rests some 60 mV under vdd through reset_charge
 xreset_bottom reset_bottom reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the bottom through the charge sharing

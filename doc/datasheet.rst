@@ -134,12 +134,53 @@ track_early  250 ns    492 ns    reset switch, x to out
                                     read                        sample
 
 The sampling instant is the fall of track_early, 8 ns before the next hold
-edge, where the reset switch opens and fixes the charge on x. The gate of the
-reset switch falls within 0.7 ns of track_early (schematic, as noted in
-sampling_network). The input switch opens 3 ns
-later. The 5 ns gaps between hold and track keep the flip and input switches
-from conducting together, and they must also contain the turn-off delay of the
-bootstrap switches at ss_cold.
+edge, where the reset switch opens and fixes the charge on x. The reset switch
+opens 1.0 to 1.7 ns after track_early falls and the input switch 5.4 to
+7.5 ns after it, 0.4 to 2.5 ns before the hold edge, and the flip switch
+closes 2.1 to 3.9 ns after the hold edge (stress bench, leaves extracted,
+over the four corners). The 5 ns gaps between hold and track keep the flip
+and input switches from conducting together, and they must also contain the
+turn-off delay of the bootstrap switches at ss_cold.
+
+At the rise of track_early the reset gate is first driven to vdd, so the
+switch conducts within about 2 ns while the input switch moves the bottom
+plate to the new input, and is then boosted. The boost takes the gate to
+about vdd plus a fifth of vdd (2.0 V at ss, 2.2 V at ff and 1.9 V), which
+keeps it within 1.9 V of out when it closes onto a held output at the bottom
+of the range.
+
+Switch stress
+-------------
+
+In steady state and in every transient, at every corner and at ff, 1.9 V,
+105 C, no pair of terminals of a thin-oxide device (nfet_01v8, pfet_01v8) of
+the three switches reaches 1.9 V: gate to source, gate to drain, drain to
+source, gate to bulk while the channel is not inverted (the gate less than
+0.5 V beyond the nearer end of the channel), and the plates of each boost
+capacitor. A node that swings rail to rail overshoots at every edge, and at
+1.9 V any overshoot passes that limit, so every device whose terminals meet
+a logic node is thick oxide (nfet_g5v0d10v5, pfet_g5v0d10v5, named by the
+kit for 5 V). Only the main switches, the followers that lift the boost
+capacitor bottoms and the boost capacitors themselves stay thin or MIM, and
+each boost capacitor is bled to a few tens of millivolts under vdd, so that
+the edges that reach it cannot lift it past the supply. The stress bench
+prints the figures to 0.1 mV.
+
+===================================  ==========  ===========  ========
+Figure (stress bench)                Limit       Worst        Corner
+===================================  ==========  ===========  ========
+thin oxide, input and flip switches  at most     1.890 V      ss_hot
+                                     1.9 V
+thin oxide, reset switch             at most     1.861 V      ff_cold
+                                     1.9 V
+thick oxide, every switch            at most     3.00 V       ff_cold
+                                     5.0 V
+===================================  ==========  ===========  ========
+
+*Leaves extracted, sign-off run of signoff/rietrackhold.toml. At ff, 1.9 V,
+105 C the stress run (runs/stress.md, leaves extracted) gives 1.890 V for the
+input and flip switches, 1.870 V for the reset switch and 3.00 V for the thick
+oxide.*
 
 The ADC reads the held value 240 ns after the hold edge (the read instant),
 5 ns before hold falls. The settling row is judged earlier, at 180 ns. SFDR at
@@ -150,6 +191,34 @@ taken at 240 ns.
    :alt: SFDR against read instant at ss_hot
 
 *SFDR against read instant at ss_hot (tone bench, leaves extracted).*
+
+Routing over the block
+----------------------
+
+Node x (the top plate of Cs, the x track and channel and the pair gates)
+sets the held value: each femtofarad from x to a phase moves the held output
+by about 0.63 mV (coupling run, schematic). The block draws its own metal 5
+plate on vss over Cs, the x track and channel, and the input pair with its
+C_NM, and a strap from it over the reset switch drain to the vss rail. In the
+block's coordinates the plate covers x = 822.4 to 934.3 um and y = 66.5 to
+87.8 um, and reaches down to y = 55.6 um from x = 901.0 um. The strap runs
+from x = 896.6 to 901.0 um down to y = 1 um.
+
+Chip-level wiring must keep to these rules:
+
+- Metal 1 to metal 4 belong to the block over its whole outline
+  (1279.0 x 145.0 um), and no chip-level wire may cross it on them.
+- Metal 5 over the plate and its strap belongs to the block. A chip-level
+  metal 5 wire keeps the kit's metal 5 spacing of 1.6 um from both, and
+  nothing but vss may be joined to them.
+- Elsewhere metal 5 may cross the block. The coupling run (runs/coupling.md,
+  whole extracted, tt) draws a 3.2 um hold wire beside the plate and across
+  the block without it, with the figures given there.
+- Metal 5 crossings of the output stage and the bias network were not
+  simulated.
+
+The plate holds about 105 fF from x to vss (wiring run, extracted), which the
+rows of the whole extracted track-and-hold include.
 
 Results
 -------
@@ -165,31 +234,69 @@ is an estimate from .noise.
 ==========================================  ================  =========  ========  ================  ==================
 Row                                         Limit             Worst      Corner    Source            Bench
 ==========================================  ================  =========  ========  ================  ==================
-SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    82.9 dB    ss_cold   whole extracted   tone
-Settling error at 180 ns                    at most 0.5 mV    0.133 mV   ss_hot    whole extracted   step
-Held output minus input at tt               at most 5 mV      0.98 mV    tt        whole extracted   function
-SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    81.9 dB    ss_cold   leaves extracted  tone
-SFDR at tt (stretch)                        at least 70 dB    86.4 dB    tt        leaves extracted  tone
-Settling error at 180 ns                    at most 0.5 mV    0.136 mV   ss_cold   leaves extracted  step
-Phase margin in hold, 2 pF load             at least 55 deg   67.5 deg   ss_cold   leaves extracted  loop_hold
-Phase margin in track                       at least 45 deg   62.15 deg  ss_hot    leaves extracted  loop_track
-Offset sigma, 30 samples                    at most 2 mV      0.018 mV   tt        leaves extracted  offset
-Output noise in hold (estimate)             at most 150 uV    133.6 uV   ss_hot    leaves extracted  noise
-Power at 2 MS/s                             at most 1.2 mW    0.639 mW   tt        leaves extracted  power
-Held output minus input, five levels        at most 5 mV      1.42 mV    ff_cold   leaves extracted  function
-Held output minus input at tt               at most 5 mV      0.97 mV    tt        leaves extracted  function
-Third sample after a 5 us supply ramp       at most 5 mV      1.23 mV    ff_cold   leaves extracted  startup
-Model SFDR minus transistor SFDR at tt      at most 3 dB      1.3 dB     tt        model             model_check
-Model SNDR, 1024 points, noise (stretch)    at least 64 dB    68.6 dB    ss_hot    model             model
-Model SFDR (the project's own row)          at least 62 dB    84.1 dB    ss_cold   model             model
+SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    83.3 dB    ss_cold   whole extracted   tone
+SFDR at tt (stretch)                        at least 70 dB    86.6 dB    tt        whole extracted   tone
+Settling error at 180 ns                    at most 0.5 mV    0.115 mV   ss_hot    whole extracted   step
+Held output minus input at tt               at most 5 mV      2.02 mV    tt        whole extracted   function
+SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    84.1 dB    ss_cold   leaves extracted  tone
+SFDR at tt (stretch)                        at least 70 dB    86.2 dB    tt        leaves extracted  tone
+Settling error at 180 ns                    at most 0.5 mV    0.089 mV   ss_hot    leaves extracted  step
+Phase margin in hold, 2 pF load             at least 55 deg   67.3 deg   ss_cold   leaves extracted  loop_hold
+Phase margin in track                       at least 45 deg   60.2 deg   ss_cold   leaves extracted  loop_track
+Offset sigma, 30 samples                    at most 2 mV      0.050 mV   tt        leaves extracted  offset
+Output noise in hold (estimate)             at most 150 uV    133.5 uV   ss_hot    leaves extracted  noise
+Power at 2 MS/s                             at most 1.2 mW    0.707 mW   tt        leaves extracted  power
+Held output minus input, five levels        at most 5 mV      2.72 mV    ff_cold   leaves extracted  function
+Held output minus input at tt               at most 5 mV      2.05 mV    tt        leaves extracted  function
+Third sample after a 5 us supply ramp       at most 5 mV      2.43 mV    ff_cold   leaves extracted  startup
+Switch stress, thin oxide (own row)         at most 1.9 V     1.890 V    ss_hot    leaves extracted  stress
+Reset switch stress (own row)               at most 1.9 V     1.861 V    ff_cold   leaves extracted  stress
+Switch stress, thick oxide (own row)        at most 5.0 V     3.00 V     ff_cold   leaves extracted  stress
+Supply rejection at 100 kHz (own row)       at least 20 dB    23.6 dB    ff_cold   leaves extracted  supply
+Model SFDR minus transistor SFDR at tt      at most 3 dB      1.96 dB    tt        model             model_check
+Model SNDR, 1024 points, noise (stretch)    at least 64 dB    68.5 dB    ss_hot    model             model
+Model SFDR (the project's own row)          at least 62 dB    84.5 dB    ss_hot    model             model
 ==========================================  ================  =========  ========  ================  ==================
 
-The step settles to 0.5 mV within 147.5 ns at every corner and slews at
-5.35 V/us or more (step bench, leaves extracted). Five items are open and
-listed in signoff/pending: the slew rate of 10 V/us, the wiring budgets of
-the drawn layout, the peak voltages of the bootstrapped switches, the model's
-second harmonic at 968.75 kHz, and the model's poles and zero, which come from
-a fit to the ac response because ngspice's .pz gives no usable roots here.
+The step settles to 0.5 mV within 147.3 ns at every corner and slews at
+5.35 V/us or more (step bench, leaves extracted); with the whole
+track-and-hold extracted the step up at ss_hot takes 152.4 ns. The open items
+are listed in signoff/pending: the slew rate of 10 V/us, the wiring budgets
+of the drawn layout, the model's second harmonic at 968.75 kHz, the model's
+poles and zero, which come from a fit to the ac response because ngspice's
+.pz gives no usable roots here, the double count of MIM capacitance in the
+sign-off's extraction, and three items of the review of the drawn IP (the
+reference pin and power-down, the identification of the model's terms and
+the iref range).
+
+Supply rejection
+----------------
+
+Ripple on vdd reaches out in hold mainly as charge coupled onto x. pcas is
+referred to vdd, so the fold nodes and the pair drains follow the supply, and
+C_NM and the pair's gate-drain capacitance couple that ripple onto x. The
+rejection is therefore flat at about 24 dB up to a few hundred kHz and then
+falls with the loop. A held sample carries the change of that ripple between
+the sampling instant and the read instant, 248 ns later.
+
+=======  ==========  ===========  =========  ==========
+Corner   10 kHz      100 kHz      1 MHz      10 MHz
+=======  ==========  ===========  =========  ==========
+tt       23.9 dB     23.9 dB      21.0 dB    5.3 dB
+ss_hot   24.1 dB     24.0 dB      20.0 dB    4.2 dB
+ff_cold  23.7 dB     23.6 dB      21.5 dB    6.5 dB
+ss_cold  24.3 dB     24.3 dB      21.5 dB    5.5 dB
+=======  ==========  ===========  =========  ==========
+
+*Output-referred supply rejection in hold, worst of out at 0.4, 0.9 and
+1.4 V (supply bench, leaves extracted, sign-off run of
+signoff/rietrackhold.toml).*
+
+.. image:: supply.png
+   :alt: supply rejection in hold against frequency at the four corners
+
+*Supply rejection from 10 kHz to 10 MHz at the four corners
+(doc/plots/supply.py, supply bench, leaves extracted).*
 
 Curves
 ------
@@ -294,17 +401,20 @@ up to twice the loop's -3 dB frequency.
 Corner   Poles      Q      RHP zero   Hold PM     Slew up/down  Noise        Model
          (MHz)             (MHz)      at 0.9 V    (V/us)        (uV)         SFDR (dB)
 =======  =========  =====  =========  ==========  ============  ===========  =========
-tt       19.6       0.57   48.1       68.7 deg    5.97 / 6.23   124.9        87.7
-ss_hot   15.8       0.56   37.2       68.7 deg    5.35 / 5.64   133.6        99.6
-ff_cold  24.2       0.55   64.8       69.7 deg    6.56 / 6.84   116.6        85.5
-ss_cold  20.3       0.59   50.8       67.9 deg    5.43 / 5.64   108.4        84.1
+tt       19.5       0.57   48.1       68.5 deg    5.97 / 6.22   124.7        88.2
+ss_hot   15.7       0.57   37.2       68.5 deg    5.35 / 5.63   133.5        84.5
+ff_cold  24.0       0.55   64.6       69.6 deg    6.56 / 6.83   116.4        85.3
+ss_cold  20.2       0.60   50.7       67.7 deg    5.43 / 5.63   108.8        86.2
 =======  =========  =====  =========  ==========  ============  ===========  =========
 
 The model is compared with the transistors at tt only, where its SFDR lies
-1.3 dB above the tone bench's 86.4 dB. At ss_hot its second harmonic falls to
--99.6 dBc against -84.0 dBc on transistors, and at 968.75 kHz it misses the
-transistors' second harmonic by 8.4 dB at tt (runs/r3.md), so chip-level
-results near the SFDR limit must be taken from the transistors.
+1.96 dB above the tone bench's 86.2 dB. At the other corners its second
+harmonic lies within 2.2 dB of the transistors' (-84.5 against -84.9 dBc at
+ss_hot, -86.2 against -84.1 dBc at ss_cold, model and tone benches of the
+same sign-off run). At 968.75 kHz it was compared only on the earlier
+switches, where it missed the transistors' second harmonic by 8.4 dB at tt
+(runs/r3.md), so chip-level results near the SFDR limit must be taken from
+the transistors.
 
 Changes from the 3.3 V original
 -------------------------------
@@ -394,15 +504,17 @@ Settling at ss_hot
 ~~~~~~~~~~~~~~~~~~
 
 The hold step at ss_hot is slew limited. With the leaves extracted it slews at
-5.35 V/us up and 5.65 V/us down and settles to 0.5 mV in 147 ns up and 129 ns
-down (row V8 of the design review). Because the hold noise is fixed by the
-Miller capacitance, only the tail current can raise the slew rate. Three
-recorded variants (an 80 uA tail, the same with 6 pF Miller capacitors, a
-doubled first stage) each cost noise or phase margin, and the 10 V/us target
-of that row stays open. The extraction in Magic counts metal 4 over metal 3
-across each MIM plate again and adds about 5 percent to each Miller capacitor,
-which raised the error at ss_hot from 0.104 to 0.228 mV. The output stage at
-about 140 uA with a 70 uA tail brings it to 0.11 mV.
+5.35 V/us up and 5.63 V/us down and settles to 0.5 mV in 147.3 ns up and
+128.6 ns down (row V8 of the design review). Because the hold noise is fixed
+by the Miller capacitance, only the tail current can raise the slew rate.
+Three recorded variants (an 80 uA tail, the same with 6 pF Miller
+capacitors, a doubled first stage) each cost noise or phase margin, and the
+10 V/us target of that row stays open. Magic's extraction counts metal 4 over
+metal 3 across each MIM plate on top of the MIM model, 4.4 % of each 25 um
+unit (221 fF on each 5 pF Miller capacitor and 90 fF on Cs, runs/mim.md),
+which raised the error at ss_hot from 0.104 to 0.228 mV when the leaves were
+first drawn. The output stage at about 140 uA with a 70 uA tail brings it
+back, and without that double count every row is still met.
 
 Headroom at ff, 1.7 V and 105 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

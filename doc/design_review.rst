@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by readers who had only the
-requirements and the plan, and the first cut was reviewed again before the
-layout. The table keeps each fault they showed, with the fix and the run that
-covers it. R1 to R12 come from the first review, S1 to S3 from the second and
-V1 to V8 from the review of the first cut. Each figure names the run that made
+requirements and the plan, the first cut was reviewed again before the
+layout, and the drawn and modelled IP once more. The table keeps each fault
+they showed, with the fix and the run that covers it. R1 to R12 come from the
+first review, S1 to S3 from the second, V1 to V8 from the review of the first
+cut and W1 to W8 from the review of the drawn IP. Each figure names the run that made
 it and says whether it comes from the schematic or from the extracted layout;
 full results are recorded under runs/. Rows of the specification are judged
 by ``signoff run`` on ``signoff/rietrackhold.toml`` (every leaf simulated from
@@ -39,14 +40,15 @@ extracted flat).
      - high
      - Both ends of the reset switch sit at vcm, where a plain or
        low-threshold gate is off at ss, -40 C.
-     - The reset switch is a bootstrapped 2.5/0.15 um nfet. Its injection is
-       signal independent (about 1.0 to 1.4 mV, mean).
-     - function row (extracted leaves): 0.51 to 1.42 mV over the corners
-       (limit 5 mV). offset row: 0.018 mV sigma over 30 samples. loop_track
-       prints the reset switch at 217 to 522 ohm. Crossings
-       (runs/crossings.md, extracted leaves) keep the function error under
-       1.3 mV, and 30 mismatch seeds at ss_hot and ff_cold spread it by at
-       most 0.029 mV sigma (runs/mismatch.md).
+     - The reset switch is a bootstrapped 5/0.15 um nfet (W1 gives its drive).
+       Its injection is signal independent.
+     - function row (extracted leaves): 1.25 to 2.72 mV over the corners
+       (limit 5 mV). offset row: 0.050 mV sigma over 30 samples. loop_track
+       prints the reset switch at 154 to 589 ohm. The crossings
+       (runs/crossings.md) and the 30 mismatch seeds at ss_hot and ff_cold
+       (runs/mismatch.md) were recorded with the earlier 2.5/0.15 um reset
+       switch: function error under 1.3 mV and a spread of at most
+       0.029 mV sigma; they have not been repeated.
    * - R3
      - high
      - A model fitted from static held values misses the input switch's
@@ -57,8 +59,8 @@ extracted flat).
        read at the normal phases after a mid-scale sample, and the previous
        sample's term is fitted from the same levels held twice, because it
        carries most of the second harmonic at 468.75 kHz.
-     - model_agreement row (leaves extracted): model 87.7 dB against
-       transistors 86.4 dB at tt, 1.3 dB. One-off at 968.75 kHz, 0.9 Vpp
+     - model_agreement row (leaves extracted): model 88.2 dB against
+       transistors 86.2 dB at tt, 1.96 dB. One-off at 968.75 kHz, 0.9 Vpp
        (runs/r3.md): the transistors' HD2 falls by 2.3 dB (tt) and 1.8 dB
        (ss_hot) from 468.75 kHz, while the model's falls by 9.4 dB at tt and
        rises by 9.6 dB at ss_hot; they differ by 8.4 and 4.2 dB at
@@ -72,8 +74,8 @@ extracted flat).
        summing mirror, no nulling resistors, filtered bias lines. The noise
        bench sums only the op-amp's devices in each phase and prints its three
        terms.
-     - noise row (extracted leaves): 133.6 uV at ss_hot, the worst corner,
-       108.4 uV at ff_cold. The Miller sweep of runs/noise.md (schematic, as
+     - noise row (extracted leaves): 133.5 uV at ss_hot, the worst corner,
+       108.8 uV at ss_cold. The Miller sweep of runs/noise.md (schematic, as
        recorded with the first cut) found 350 and 251 uV at ss_hot for 1 and
        1.5 pF each, and a hold noise power ratio of 1.79 from 2 to 3 pF
        against 1.50 for a pure 1/Cm law.
@@ -83,8 +85,11 @@ extracted flat).
      - loop_hold and noise set x from out through a level source and a
        noiseless 1 Gohm resistor, and loop_hold fails when out misses its
        level by 10 mV.
-     - phase_margin row (extracted leaves): 67.5 to 69.3 deg over the
-       corners, out at 0.4, 0.9 and 1.4 V.
+     - phase_margin row (extracted leaves): 67.3 to 69.1 deg over the
+       corners, out at 0.4, 0.9 and 1.4 V. The level check holds x's leakage
+       through the 1 Gohm path: the first 5 um reset switch leaked 13 pA and
+       put out 13 mV off its level at ss_hot, and with x on the shared
+       diffusion of two fingers the error is 6.2 mV.
    * - R6
      - medium
      - A track operating point finds the boosted gates near 0.8 V, so the
@@ -93,11 +98,12 @@ extracted flat).
        iteration sets to the gate's transient level. A 10 Gohm aid could not
        hold it: the gate leaks about 1 nA at 105 C. loop_track fails when the
        input path lies outside 100 to 150 ohm.
-     - phase_margin_track row (extracted leaves): 62.1 to 64.1 deg. Input
-       path 101 to 144 ohm over corners and levels, from a 1 MHz drive of the
-       input. A 10 mV step in track at ss_hot overshoots by
-       1.2 %, below the 6.1 % that a second-order loop with the logged 63.3 deg
-       would give, so the reported margin is not optimistic
+     - phase_margin_track row (extracted leaves): 60.2 to 64.6 deg. Input
+       path 100.8 to 144.8 ohm over corners and levels, from a 1 MHz drive of
+       the input. A 10 mV step in track at ss_hot, recorded with the earlier
+       switches, overshot by 1.2 %, below the 6.1 % that a second-order loop
+       with the logged 63.3 deg would give, so the reported margin was not
+       optimistic
        (runs/track_step.md). The aids carry no noise, so the 1 and 10 Gohm
        noise comparison was not run.
    * - R7
@@ -107,7 +113,7 @@ extracted flat).
        same input.
      - tests/test_settling.py holds the three synthetic cases (0.55 mV with
        tau = 26 ns and a 1 mV tail with tau = 300 ns fail, 0.45 mV passes).
-       settling row (extracted leaves): 0.136 mV worst, both directions
+       settling row (extracted leaves): 0.089 mV worst, both directions
        printed.
    * - R8
      - medium
@@ -116,19 +122,21 @@ extracted flat).
      - The capacitor bottom is collapsed first so the gate falls to about vdd,
        then the boost device opens and the cascoded pull-down closes; the
        cascode source is parked at vdd while the gate is boosted.
-     - Stress run at ff, 1.9 V (runs/stress.md): 1.938 V at -40 C and
-       1.939 V at 105 C against 1.9 V. The 38 mV overshoots come from clock
-       kicks on the delay and pull-down nets and stay open.
+     - Stress run at ff, 1.9 V, with the thin-oxide cascode of the time:
+       1.938 V at -40 C and 1.939 V at 105 C against 1.9 V, from clock kicks
+       on the delay and pull-down nets. Every device that meets a logic node,
+       the cascode among them, is now thick oxide, so the order no longer
+       reaches a thin device (W1).
    * - R9
      - medium
      - Crossover and second pole at ff_cold leave 43 to 57 deg.
      - Crossover near 8 MHz at tt with 10 pF of Miller capacitance in total.
        The pole of the reset switch, the input path and Cs lies near 100 MHz
        at ss_hot, where the track crossover is 6.8 MHz.
-     - phase_margin rows (leaves extracted): hold 67.5 to 69.3 deg, track
-       62.15 to 64.1 deg over the corners. The model bench's fit of the closed
-       hold loop (datasheet, behavioural model): a complex pole pair at 15.8
-       (ss_hot) to 24.2 MHz (ff_cold) with Q of 0.55 to 0.59 and a
+     - phase_margin rows (leaves extracted): hold 67.3 to 69.1 deg, track
+       60.2 to 64.6 deg over the corners. The model bench's fit of the closed
+       hold loop (datasheet, behavioural model): a complex pole pair at 15.7
+       (ss_hot) to 24.0 MHz (ff_cold) with Q of 0.55 to 0.60 and a
        right-half-plane zero at 37 to 65 MHz. ngspice's .pz gave no usable
        roots for this loop (runs/pz.md), so the poles and zero come from the
        ac response; listed as model-pz in signoff/pending.
@@ -155,9 +163,10 @@ extracted flat).
      - Four in-phase SFDR terms at -70 dBc sum to -58 dBc.
      - The tone bench prints every harmonic bin. The four terms were not
        separated; their sum is judged by the sfdr row.
-     - sfdr row (extracted leaves): 81.9 dB at ss_cold, worst of the four
-       corners; sfdr_extracted (whole, extracted): 82.9 dB at ss_cold. HD2 sets
-       both. The hold loop gain at 1 kHz is 77 to 81 dB over the corners and
+     - sfdr row (extracted leaves): 84.1 dB at ss_cold, worst of the four
+       corners; sfdr_extracted (whole, extracted): 83.3 dB at ss_cold. HD2 sets
+       both. The tone bench runs at reltol 1e-4, because at the default the
+       held values carried tens of microvolts of solver error. The hold loop gain at 1 kHz is 77 to 81 dB over the corners and
        the three output levels.
    * - S1
      - high
@@ -169,10 +178,11 @@ extracted flat).
        rise from the bottom edge in other channels, and out returns along the
        top edge.
      - Coupling run (runs/coupling.md, schematic): 10 fF from x to hold moves
-       the function error at tt from 1.35 to 7.68 mV. Wiring run
-       (runs/wiring.md, extracted): x couples 0.06 fF to track_early and
-       nothing to track and hold. The planted layout fault (hold across the
-       sampling capacitor, 24 fF) is caught by function_typical_extracted.
+       the function error at tt from 1.35 to 7.63 mV. Wiring run
+       (runs/wiring.md, extracted): x couples 0.05 fF to track_early and
+       nothing to track and hold. The planted layout fault (the metal 5
+       shield over x tied to a hold wire, W7) is caught by
+       function_typical_extracted.
    * - S2
      - high
      - The pfet half of the floating control needs a gate below vss at ss,
@@ -202,16 +212,17 @@ extracted flat).
        and the whole track-and-hold. signoff/trackhold.toml, extracted flat:
        SFDR, settling and function rows met (README). Wiring run
        (runs/wiring.md): x under 0.1 fF to every phase net, but the wiring
-       budgets on x, fold_a, fold_b, gp, gn, d1 and d2 are missed, largely
-       through Magic counting metal 4 over metal 3 across each MIM plate;
-       listed as review-wiring in signoff/pending.
+       budgets on x, fold_a, fold_b, gp, gn, d1 and d2 are missed, through the
+       metal 5 shield on x (W7) and Magic counting metal 4 over metal 3 across
+       each MIM plate (W6); listed as review-wiring in signoff/pending.
    * - V2
      - high
      - Noise at ss_hot 144.6 uV, 3.6 % under the limit.
      - 90/1 um pair for flicker noise, 4 pF on pcas and ncas, output stage at
        about 140 uA, whose higher second pole lowers the noise peaking.
-     - noise row (extracted leaves): 133.6 uV at ss_hot and 108.4 to 133.6 uV
-       over the corners, at least 10 % under the limit.
+     - noise row (extracted leaves): 133.5 uV at ss_hot and 108.8 to 133.5 uV
+       over the corners, 11 % under the limit. With Magic's double count of the
+       MIM plates removed (W6) ss_hot reads 135.9 uV, 9.4 % under it.
    * - V3
      - medium
      - At ff, 1.7 V, 105 C the right folded cascode keeps 14 mV and its
@@ -228,16 +239,15 @@ extracted flat).
      - Edge-decoupling and delay capacitors of the bootstrap switch doubled in
        area. A reset turn-off with the boost device opening first was tried
        and taken back, because it cost 4.5 dB of SFDR at tt.
-     - Stress run (runs/stress.md, schematic, now with the reset switch's
-       devices): bootstrap switch 1.936 and 1.935 V, reset switch 2.24 V
-       (gate to out while out returns from a 0.4 V held value). Not met;
-       listed as review-stress in signoff/pending.
+     - Stress run of the time (schematic): bootstrap switch 1.936 and
+       1.935 V, reset switch 2.24 V (gate to out while out returns from a
+       0.4 V held value). Closed by the redesign of W1.
    * - V5
      - medium
      - Two MIM capacitors in sampling_network are under the 2 um minimum.
      - Both grew to 2 x 2 um; the reset gate's fall moved by under 0.03 ns.
      - DRC of sampling_network passes; function and startup rows met at every
-       corner with the leaves extracted (1.41 and 1.24 mV worst).
+       corner with the leaves extracted (2.72 and 2.43 mV worst).
    * - V6
      - low
      - The read instant of 240 ns is stated nowhere, and SFDR depends on it.
@@ -245,9 +255,9 @@ extracted flat).
        instant, 240 ns after the hold edge and 5 ns before hold falls, and
        plots SFDR against the read instant at ss_hot.
      - Read-instant run (runs/read_instant.md, leaves extracted, one tone run
-       at ss_hot sampled again): SFDR 82.4 dB at 180 ns, 83.9 dB at 210 ns
-       and 84.0 dB at 240 ns; 80.2 dB at 170 ns. The 4 dB drop seen on the
-       first cut at 180 ns is now 1.6 dB.
+       at ss_hot sampled again, recorded with the earlier switches): SFDR
+       82.4 dB at 180 ns, 83.9 dB at 210 ns and 84.0 dB at 240 ns; 80.2 dB
+       at 170 ns. The 4 dB drop seen on the first cut at 180 ns was 1.6 dB.
    * - V7
      - low
      - doc/class_ab.rst gives 2.5 pF Miller capacitors and a 0.5 pF filter.
@@ -263,7 +273,88 @@ extracted flat).
        the step bench prints the settling time to 0.5 mV and the slew rate in
        both directions. The tail of the step came from pcas and ncas kicked
        by the cascode gates, and their decoupling grew to 4 pF each.
-     - step bench (extracted leaves): settling to 0.5 mV in 147 and 129 ns at
-       ss_hot, 126 and 132 ns at ss_cold; slew 5.35 and 5.65 V/us at ss_hot.
+     - step bench (extracted leaves): settling to 0.5 mV in 147.3 and
+       128.6 ns at ss_hot, 125.9 and 131.0 ns at ss_cold; slew 5.35 and
+       5.63 V/us at ss_hot. With the whole track-and-hold extracted the step
+       up takes 152.4 ns at ss_hot, because the metal 5 shield of W7 loads x.
        10 V/us was not reached in three recorded attempts (runs/tradeoff.md,
        schematic), each of which cost noise or margin; listed as review-slew.
+   * - W1
+     - high
+     - At ff, 1.9 V the reset switch closes onto a 0.4 V held output with its
+       gate boosted to about vcm + vdd: 2.24 V from gate to out for about
+       58 ns of every period.
+     - The reset gate is driven to vdd at the rise of track_early, then
+       boosted from a 1 pF capacitor whose bottom is lifted to a quarter of
+       vdd, to about 2.2 V at ff_cold and 2.0 V at ss, so the switch conducts
+       at once and no pair reaches 1.9 V. A bleed keeps the capacitor some
+       60 mV under vdd. Every device that meets a logic node, in the reset
+       switch and in both bootstrap switches, is thick oxide
+       (g5v0d10v5, named for 5 V); only the switches, the bottom followers
+       and the boost capacitors stay thin or MIM.
+     - stress rows (stress bench, leaves extracted): thin oxide at most
+       1.890 V over the four corners, the reset switch at most 1.861 V
+       (ff_cold), thick oxide at most 3.0 V; at ff, 1.9 V, 105 C the stress
+       run (runs/stress.md) gives 1.890 V, 1.870 V for the reset switch and
+       3.00 V. function 2.72 mV worst, offset 0.050 mV sigma, track margin
+       60.2 deg worst. The attempts on each switch are in runs/stress.md (the
+       input and flip switches) and doc/failures.rst (the reset switch).
+   * - W2
+     - high
+     - The iref pin is two nfet drops above vss, start-up is benched from
+       ideal sources, and there is no power-down.
+     - Not built yet.
+     - Listed as review-reference in signoff/pending.
+   * - W3
+     - medium
+     - Supply ripple reaches out in hold through the loop gain alone, and
+       nothing states the rejection.
+     - Measured and stated. The path is charge coupled onto x: pcas follows
+       vdd, so the fold nodes and pair drains follow it, and C_NM and the
+       pair's gate-drain capacitance carry that onto x. A capacitor from gp to
+       vdd and pcas decoupled to vss were tried and gave nothing.
+     - supply bench (leaves extracted): 23.6 to 24.3 dB at 100 kHz, 20.0 to
+       21.5 dB at 1 MHz and 4.2 to 6.5 dB at 10 MHz over the corners, held by
+       the supply_rejection row (at least 20 dB at 100 kHz). Attempts and the
+       held tone with ripple in runs/supply.md.
+   * - W4
+     - medium
+     - The model's terms cannot be told apart, and model_check compares one
+       SFDR at tt.
+     - Not built yet.
+     - Listed as review-model-terms in signoff/pending.
+   * - W5
+     - medium
+     - ngspice's .pz fails on the whole hold deck, and the pending row blamed
+       the method.
+     - Not built yet.
+     - Listed as model-pz in signoff/pending.
+   * - W6
+     - medium
+     - Magic adds metal 4 over metal 3 across every MIM plate on top of the
+       MIM model.
+     - A double count of the sign-off's extraction, left as it is: the capm
+       plate lies on a plane of its own in the kit's Magic rules, which never
+       shields metal 4 from metal 3.
+     - MIM run (runs/mim.md): 4.4 % extra on a lone 25 um unit, 4.5 % on a
+       15.73 um one, the same with the capm plate removed. Rerun with the
+       excess removed, every row holds; noise at ss_hot 135.9 uV. Listed with
+       the prefix tool: as review-mim in signoff/pending.
+   * - W7
+     - medium
+     - x and Cs lie open above, and a chip-level wire on metal 5 over them
+       would break the function row.
+     - A metal 5 plate on vss over Cs, the x channel and the input pair with
+       its C_NM, tied to the vss rail by a strap (layout/trackhold.py). The
+       datasheet states the keep-out.
+     - Coupling run (runs/coupling.md, whole extracted, tt): a 3.2 um hold
+       wire on metal 5 across Cs and the x channel adds 24 fF to x and moves
+       the held output to 21 mV without the plate; beside the plate it adds
+       0.2 fF. The plate adds about 84 fF from x to vss (runs/wiring.md).
+       DRC, LVS and extraction of the whole pass.
+   * - W8
+     - low
+     - The step at ss_hot is slew limited and its time margin follows iref;
+       no iref range is stated.
+     - Not built yet.
+     - Listed as review-iref-range in signoff/pending.

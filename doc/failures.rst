@@ -213,7 +213,8 @@ still holding. Twice the area on every edge-decoupling and delay capacitor
 brought it to 1.936 V at -40 C and 1.935 V at 105 C, and four times the area
 only to about 1.925 V at the cost of another 0.5 ns of turn-off, which the
 5 ns gap between hold and track cannot spare at ss_cold. A kick from a 0.3 ns
-phase edge is never zero, so the bound of vdd stays open.
+phase edge is never zero, so the bound of vdd could not be met on thin
+oxide; the logic is now thick oxide (below).
 
 A reset stress bench of the whole track-and-hold (since replaced by the
 stress bench) showed a larger fault: the reset switch closes onto the held
@@ -312,7 +313,7 @@ read above 1.9 V in the stress bench at ff_cold (schematic):
   the gate.
 - A charge device with a gate of its own lifted the top as it opened
   (1.904 V). Its gate is now the reset gate, which the boost device has
-  joined to the top by then. A 8 fF capacitor from the top to a falling
+  joined to the top by then. An 8 fF capacitor from the top to a falling
   phase, tried first, carried that phase's own overshoot onto the top
   (1.9006 V).
 - The edge of reset_close reached the top through the boost device's gate
@@ -329,7 +330,11 @@ bottom and the quiet vcm copy. The top, recharged to exactly vdd, still read
 thick nfet keeps it 20 to 27 mV under vdd through the charge device. The
 first bleed left the top 91 mV low at ff_cold, and the reset switch at
 1083 ohm at ss_hot (reset_resistance, sampling_network configuration), so
-the charge device is now 1.5 um wide.
+the charge device is now 1.5 um wide. Once the gate was also driven to vdd at
+the start of track (below), that drive lifted the top through the boost
+device's capacitances to 1.9085 V across the capacitor, so the boost device
+is held open while the gate is driven and the bleed is shorter, for about
+60 mV under vdd (1.861 V).
 
 Floating reset gate and SFDR
 ----------------------------
@@ -348,7 +353,104 @@ Injection of a wider reset switch
 ---------------------------------
 
 At the lower gate the reset switch was first made 7.5 um wide, which put the
-held output 2.9 mV (tt) and 3.5 mV (ff_cold) below the input in the function
-bench (schematic), against 1.0 to 1.4 mV before. At 5 um it carries
-0.95 mV (tt) and 1.82 mV (ff_cold) with the leaves extracted, and the
-reset_resistance row of the sampling network reads 167 to 415 ohm.
+held output 2.9 mV (tt) and 3.5 mV (ff_cold) from the input in the function
+bench (schematic), against 1.0 to 1.4 mV before. It is 5 um wide, and with the
+final drive the function row reads 2.05 mV at tt and 2.72 mV at ff_cold
+(leaves extracted) and the reset_resistance row of the sampling network
+204 to 693 ohm.
+
+Late reset gate and a memory of the previous sample
+---------------------------------------------------
+
+With its turn-on passing through thick-oxide logic, the reset gate stayed low
+for about 8 ns after track_early rose at ss_hot (leaves extracted). The input
+switch moves the capacitor bottom to the new input at once, so with a 1.4 V
+held output and a 0.4 V input x fell to 0.02 V before the reset switch
+closed, and the op-amp recovered so slowly from that overload that the held
+0.4 V differed by 0.23 mV between a sample after 1.4 V and one after 0.4 V
+(step bench, 0.31 mV settling error against 0.12 mV before). A wider boost
+device and a shorter turn-on path left it at 0.2 mV. The gate is now driven
+to vdd through a thick pfet from the rise of track_early until the boost
+device has closed, so the switch conducts within about 2 ns and x stays
+above 0.3 V; the settling error at ss_hot is 0.089 mV.
+
+Op-amp reference disturbed by the reset boost
+---------------------------------------------
+
+The 1 pF boost capacitor's bottom drew about 0.9 pC from the private vcm
+copy at each lift, which sagged by half and was still recovering from the
+vcm pin through 47 kohm at the sampling instant and into hold. vcm is the
+op-amp's reference, so the settling error at ss_hot rose to 0.25 mV (step
+bench, leaves extracted). The bottom is now lifted to a divider from vdd with
+3.6 pF on it, which never touches vcm.
+
+Reset switch leakage against the level check
+--------------------------------------------
+
+At 5 um the reset switch's drain on x leaked 13 pA at ss_hot, which the
+1 Gohm level path of loop_hold and the supply bench turned into 13 mV, past
+their 10 mV check. The switch is now two fingers with x on the shared middle
+diffusion, which halves the junction on x (6.2 mV).
+
+Solver error read as distortion
+-------------------------------
+
+After the switches were redrawn, the model's static curve carried 16 uV rms
+that no cubic explained, and the fitted cubic and memory terms came out with
+opposite signs, so the model predicted HD3 at -80.8 dBc against -93.3 dBc on
+transistors, and model_agreement read 5.5 dB at tt. The same static deck at
+reltol 1e-4 gave a smooth curve with 3.3 uV rms and a cubic term 28 times
+smaller: the scatter was the transient's own error at the default reltol of
+1e-3. The tone, step and the model's static and tracking decks now run at
+reltol 1e-4, and model_agreement reads 1.96 dB.
+
+Bootstrap switch attempts at ff, 1.9 V
+--------------------------------------
+
+The input and flip switches are one cell, and each attempt was run on both at
+-40 C and 105 C (runs/stress.md, schematic of every leaf):
+
+- The phase input through 10 kohm and 50 fF left the figure at 1.938 V,
+  because the logic kicks itself at every internal edge and the flip switch's
+  gate still undershoots when bottom moves.
+- A two-stage input buffer with a slow edge made it worse (1.977 V): its own
+  output is weakly held and loaded through long-channel gate-drain
+  capacitance, so the 0.3 ns pin edge kicks it 76 mV past the rail.
+- Removing a boost capacitor unit (a lower boost ratio) changed nothing
+  (1.937 V), because no worst pair depends on the boost level.
+- Thick-oxide logic and drivers with the capacitor charged to vdd left the
+  plates at 1.903 V, because the gate's rise before the boost device closes
+  lifts the top plate while the bottom is held. A bleed keeps it about 17 mV
+  under vdd (1.887 V, kept).
+
+A first thick sizing released the capacitor bottom 4.5 ns after track at
+ss_hot and gave SFDR 78.1 dB at ss_hot with the leaves extracted, and at tt
+the transistors' 82.5 dB against the model's 87.9 dB. On the schematic only
+the flip switch's logic moved SFDR (thick flip alone 80.8 dB, thick input
+switch alone 91.0 dB). The kept timing, with faster delay stages, was found
+by trial on extracted runs; those runs are not kept under runs/.
+
+Shield and coupling runs
+------------------------
+
+The planted layout fault that ran hold across Cs on metal 5 no longer
+applied once the shield was drawn, and rebased it shorted hold to vss through
+the plate (LVS). It is replaced by the plate tied to a hold wire in place of
+the vss rail. The schematic part of the coupling run looked for a comment
+that had left sampling_network.spice when the leaves were drawn, and stopped;
+it now adds its capacitor before .ends. A plate slotted over Cs saved only
+8.5 fF, because Magic counts the fringe at every strip edge, and its first
+draw left 1.5 um metal 5 strips (m5.1); the solid plate is kept.
+
+MIM and supply runs
+-------------------
+
+signoff takes a cell's own extraction only with at least half of Magic's
+wiring, and the bias network kept 36 % once the MIM double count was removed,
+so every corrected run failed until that leaf was passed as a netlist. In the
+supply bench the first 10 MHz measure fell on the end of the sweep and found
+nothing (the sweep now runs from 5 kHz to 20 MHz), and a second ac sweep
+opened a new plot and lost the first one's measures, which are now taken
+before it. A capacitor of 1 pF from gp to vdd and pcas decoupled to vss left
+the rejection where it was (runs/supply.md), and the gp capacitor cost 1.1
+to 1.6 deg of margin.

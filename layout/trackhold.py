@@ -291,8 +291,8 @@ def main():
     drawing.pin("m3", "out", x, top_y + 1.75)
 
     # shield over x on metal 5
-    # The plate covers the sampling capacitor, the x track and channel, and the input pair with its C_NM.
-    # Its strap runs down over the reset switch drain to a via stack on the vss rail.
+    # the plate covers the sampling capacitor, the x track and channel, and the input pair with its
+    # C_NM, and its strap runs down over the reset switch drain to a via stack on the vss rail.
     capacitors = sample.extent(*(f"sampling_network_xcsample{number}" for number in range(1, 5)))
     pair = inputs.extent("input_stage_pair_guard", "input_stage_cnm")
     reset = sample.extent("sampling_network_xreset")

@@ -313,7 +313,7 @@ def stress():
         jobs += [(config, "stress", "ff_cold", tag), (config, "stress", "ff_cold", tag + "_hot", HOT),
                  (config, "bootstrap_stress", "ss_cold", tag), (config, "loop_track", "ss_hot", tag),
                  (config, "tone", "ss_hot", tag)]
-    results = iter(parallel(jobs, workers=2))
+    results = iter(parallel(jobs))
     rows = ["| attempt | input, -40 C (V) | input, 105 C (V) | flip, -40 C (V) | flip, 105 C (V) | "
             "turn-off at ss_cold (ns) | input path at ss_hot (ohm) | SFDR at ss_hot (dB) |",
             "|---|---|---|---|---|---|---|---|"]
@@ -337,7 +337,7 @@ def stress():
     drawn += [(SIGNOFF, "tone", corner, "drawn") for corner in ("tt", "ss_hot", "ss_cold")]
     drawn += [(SIGNOFF, "function", corner, "drawn") for corner in ("tt", "ff_cold")]
     drawn += [(SIGNOFF, "step", "ss_hot", "drawn"), (SIGNOFF, "power", "tt", "drawn"), (SIGNOFF, "model_check", "tt", "drawn")]
-    results = iter(parallel(drawn, workers=2))
+    results = iter(parallel(drawn))
     rows += ["| run | thin oxide, input (V) | thin oxide, flip (V) | thick oxide (V) | reset switch (V) |", "|---|---|---|---|---|"]
     for label in corners + ["ff_cold, 105 C"]:
         values = next(results)

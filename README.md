@@ -9,7 +9,10 @@ two-stage op-amp on nfet_01v8 and pfet_01v8: an NMOS pair folded into a
 cascoded summing circuit, with cross-coupled negative Miller capacitors at the
 pair drains, and a class-AB output with a floating class-AB control and two
 Miller capacitors. Every block is transistors of the kit; the phases, the
-common-mode voltage and the 10 uA reference come from outside.
+common-mode voltage and the 10 uA reference come from outside. The phase
+logic and gate drivers of the three switches are on thick oxide
+(g5v0d10v5), so that no thin-oxide device sees more than 1.9 V at the
+highest supply.
 
 ```
                        track               track_early               hold
@@ -25,8 +28,8 @@ common-mode voltage and the 10 uA reference come from outside.
 
 | Cell | Contents | Drawn size (um) |
 |---|---|---|
-| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 147 ohm over corners, drawn), 2.25 pF boost capacitor, ordered turn-off, phase logic | 164 x 69 |
-| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), bootstrapped reset switch (x to out), flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, phase logic | 339 x 92 |
+| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 148 ohm over corners, drawn), 2.25 pF boost capacitor bled under vdd, ordered turn-off, phase logic and drivers on thick oxide | 285 x 69 |
+| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), 5/0.15 um reset switch (x to out) driven to vdd and then boosted from a 1 pF capacitor to about 1.2 vdd, flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, thick-oxide phase logic | 592 x 100 |
 | input_stage | 90/1 um NMOS pair in common centroid, 70 uA tail, 80 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) | 53 x 30 |
 | output_stage | 96/0.5 um folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 550/0.16 um pfet and 180/1 um nfet outputs at about 140 uA, two 5 pF Miller capacitors of four units each | 132 x 84 |
 | bias_network | class-AB reference stack on the iref pin, pfet and cascode biases, bias decoupling | 152 x 94 |
@@ -35,7 +38,9 @@ Each leaf is drawn by its own short klayout.db script under layout/, from the
 kit's device generators in Magic, and layout/trackhold.py places the five
 leaves and wires them: signal from left to right, the phases up from the
 bottom edge, out back along the top edge, and x straight across a 10 um
-channel from Cs to the input pair. opamp.spice and trackhold.spice only
+channel from Cs to the input pair, under a metal 5 plate on vss that covers
+Cs, the channel and the pair (the keep-out for chip-level wiring is in the
+datasheet). opamp.spice and trackhold.spice only
 connect the leaves. The class-AB stage at 1.8 V is described in
 doc/class_ab.rst, the project's review table is doc/design_review.rst and the
 failures met on the way are in doc/failures.rst.
@@ -54,31 +59,39 @@ Noise is an estimate from .noise.
 
 | Row | Limit | Worst | Corner of the worst | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 82.9 dB | ss_cold | 82.9 to 86.3 dB | whole, extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.133 mV | ss_hot | 0.074 to 0.133 mV | whole, extracted |
-| SFDR at tt (stretch) | at least 70 dB | 86.3 dB | tt | | whole, extracted |
-| held output minus input at tt | at most 5 mV | 0.98 mV | tt | | whole, extracted |
-| SFDR | at least 62 dB | 81.9 dB | ss_cold | 81.9 to 86.4 dB | leaves extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.136 mV | ss_cold | 0.076 to 0.136 mV | leaves extracted |
-| phase margin in hold, 2 pF load | at least 55 deg | 67.5 deg | ss_cold | 67.5 to 69.3 deg | leaves extracted |
-| phase margin in track | at least 45 deg | 62.1 deg | ss_hot | 62.1 to 64.1 deg | leaves extracted |
-| offset sigma, 30 mismatch samples | at most 2 mV | 0.018 mV | tt | | leaves extracted |
-| output noise in hold (estimate) | at most 150 uV | 133.6 uV | ss_hot | 108.4 to 133.6 uV | leaves extracted |
-| power at tt and 2 MS/s | at most 1.2 mW | 0.639 mW | tt | | leaves extracted |
-| held output minus input, five levels | at most 5 mV | 1.42 mV | ff_cold | 0.51 to 1.42 mV | leaves extracted |
-| third sample after a 5 us supply ramp | at most 5 mV | 1.23 mV | ff_cold | 0.40 to 1.23 mV | leaves extracted |
-| model SFDR minus transistor SFDR at tt | at most 3 dB | 1.3 dB | tt | | model, leaves extracted |
-| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.6 dB | ss_hot | 68.6 to 70.2 dB | model |
-| model SFDR (the project's own row) | at least 62 dB | 84.1 dB | ss_cold | 84.1 to 99.6 dB | model |
+| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 83.3 dB | ss_cold | 83.3 to 86.6 dB | whole, extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.115 mV | ss_hot | 0.052 to 0.115 mV | whole, extracted |
+| SFDR at tt (stretch) | at least 70 dB | 86.6 dB | tt | | whole, extracted |
+| held output minus input at tt | at most 5 mV | 2.02 mV | tt | | whole, extracted |
+| SFDR | at least 62 dB | 84.1 dB | ss_cold | 84.1 to 86.3 dB | leaves extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.089 mV | ss_hot | 0.054 to 0.089 mV | leaves extracted |
+| phase margin in hold, 2 pF load | at least 55 deg | 67.3 deg | ss_cold | 67.3 to 69.1 deg | leaves extracted |
+| phase margin in track | at least 45 deg | 60.2 deg | ss_cold | 60.2 to 64.6 deg | leaves extracted |
+| offset sigma, 30 mismatch samples | at most 2 mV | 0.050 mV | tt | | leaves extracted |
+| output noise in hold (estimate) | at most 150 uV | 133.5 uV | ss_hot | 108.8 to 133.5 uV | leaves extracted |
+| power at tt and 2 MS/s | at most 1.2 mW | 0.707 mW | tt | | leaves extracted |
+| held output minus input, five levels | at most 5 mV | 2.72 mV | ff_cold | 1.25 to 2.72 mV | leaves extracted |
+| third sample after a 5 us supply ramp | at most 5 mV | 2.43 mV | ff_cold | 1.09 to 2.43 mV | leaves extracted |
+| switch stress, thin oxide (the project's own row) | at most 1.9 V | 1.890 V | ss_hot | 1.886 to 1.890 V | leaves extracted |
+| reset switch stress (the project's own row) | at most 1.9 V | 1.861 V | ff_cold | 1.672 to 1.861 V | leaves extracted |
+| switch stress, thick oxide (the project's own row) | at most 5.0 V | 3.00 V | ff_cold | 2.88 to 3.00 V | leaves extracted |
+| supply rejection in hold at 100 kHz (the project's own row) | at least 20 dB | 23.6 dB | ff_cold | 23.6 to 24.3 dB | leaves extracted |
+| model SFDR minus transistor SFDR at tt | at most 3 dB | 1.96 dB | tt | | model, leaves extracted |
+| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.5 dB | ss_hot | 68.5 to 70.3 dB | model |
+| model SFDR (the project's own row) | at least 62 dB | 84.5 dB | ss_hot | 84.5 to 88.2 dB | model |
 
-The step settles to 0.5 mV within 147 ns at every corner (whole, extracted)
-and slews at 5.35 V/us or more. Over the 30 mismatch seeds at ss_hot and
-ff_cold the held error at 0.4, 0.9 and 1.4 V spreads by at most 0.029 mV
-sigma (`make run-mismatch`, runs/mismatch.md, leaves extracted). The planted layout fault (the hold wire run
-across the sampling capacitor) moves the held output at tt to 21 mV and is
-caught, and so are the two planted circuit faults (the nbias diode drawn at
-the class-AB replica's size, caught by the model's SFDR, and the sampling
-network's phases swapped, caught by function_typical). The real-number model
+The step settles to 0.5 mV within 147.3 ns at every corner with the leaves
+extracted and slews at 5.35 V/us or more; with the whole track-and-hold
+extracted the step up at ss_hot takes 152.4 ns, because the metal 5 shield
+loads x. The supply rejection in hold is about 24 dB up to a few hundred kHz
+and 4 to 6.5 dB at 10 MHz (supply bench, datasheet). The planted layout fault
+(the metal 5 shield over x tied to a hold wire in place of the vss rail) moves
+the held output at tt to 73.3 mV and is caught, and so are the two
+planted circuit faults (the nbias diode drawn at the class-AB replica's size,
+caught by the model's SFDR, and the sampling network's phases swapped, caught
+by function_typical). The crossings and the 30-seed mismatch run of the held
+error (runs/crossings.md, runs/mismatch.md) were recorded with the earlier
+switches and have not been repeated. The real-number model
 (model/trackhold.sv) is fitted at every corner from runs of the extracted
 leaves and described in doc/datasheet.rst, the IP's reference manual. What is
 open stands in signoff/pending, which CI prints.
@@ -99,7 +112,8 @@ build/gds/, `make main` runs the tone bench at tt and draws doc/tone_tt.png,
 `make picture` draws doc/layout.png, and `make plots` runs the simulations
 behind the datasheet's curves and draws them (doc/plots/). `make BENCH
 CORNER=ss_hot` runs one bench at one corner while designing (BENCH is one of
-tone, step, loop_hold, loop_track, offset, noise, power, function, startup).
+tone, step, loop_hold, loop_track, offset, noise, power, function, startup,
+stress, supply).
 `make runs` repeats the design-review runs, which write their results under
 runs/. `make char` prints the gm/ID look-up of the kit's devices.
 
