@@ -54,8 +54,8 @@ off. When the output pfet falls below about 16 uA, ``s`` drops, ``s_b`` rises
 and ``xmx`` passes the summing circuit's current from ``gp`` to ``gn``. The
 output nfet then takes the drive instead of ``gp`` rising further. The only
 pfet gate-source drop in the loop is the inverter's, between vdd and ``s``.
-In the fold-node run (``make run-fold``) the output pfet keeps at least 27 uA
-while the output sinks through the hold edge at ss and -40 C.
+In the fold-node run (``make run-fold_edge``) the output pfet keeps at least
+27 uA while the output sinks through the hold edge at ss and -40 C.
 
 Headroom
 --------

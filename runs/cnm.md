@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-cnm) from simulations of the schematic.
+Written by runs/cnm.py (make run-cnm) from simulations of the schematic.
 
 | C_NM each | corner | C at x, 1 MHz (fF) | C at x, 10 MHz (fF) | hold margin (deg) | settling error (mV) |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-coupling) from simulations of the schematic and of the extracted whole track-and-hold.
+Written by runs/coupling.py (make run-coupling) from simulations of the schematic and of the extracted whole track-and-hold.
 
 | netlist | wiring | function error (mV) |
 |---|---|---|
@@ -13,4 +13,4 @@ Written by runs/review.py (make run-coupling) from simulations of the schematic 
 | extracted whole, tt | with the shield, hold 1.6 um above the plate and right of it | 0.230 | 2.247 |
 | extracted whole, tt | with the shield, hold 1.6 um below the plate and left of the strap | 0.069 | 2.028 |
 
-Every figure is at tt. The hold wire is 3.2 um of metal 5, joined to the hold column of the first channel by a via stack, and is drawn by a patched copy of the top-level layout script (runs/review.py, HOLD_WIRE). The error is the worst of the five levels of the function bench; x to hold is Magic's C-only extraction of each layout.
+Every figure is at tt. The hold wire is 3.2 um of metal 5, joined to the hold column of the first channel by a via stack, and is drawn by a patched copy of the top-level layout script (runs/coupling.py, HOLD_WIRE). The error is the worst of the five levels of the function bench; x to hold is Magic's C-only extraction of each layout.

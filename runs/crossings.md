@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-crossings) from simulations with every leaf extracted from its layout.
+Written by runs/crossings.py (make run-crossings) from simulations with every leaf extracted from its layout.
 
 | corner | function.error_mv | loop_hold.pm_deg | loop_track.pm_deg | step.settle_error_mv | switch_ron.ron_max_ohm | injection.inject_mv_max |
 |---|---|---|---|---|---|---|

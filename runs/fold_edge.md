@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-fold) from simulations of the schematic.
+Written by runs/fold_edge.py (make run-fold_edge) from simulations of the schematic.
 
 | corner | fold_a_min_v | fold_b_min_v | branch_a_min_ua | branch_b_min_ua | pfet_min_up_hold_ua | pfet_min_down_hold_ua | nfet_min_up_hold_ua | nfet_min_down_hold_ua | pfet_min_ua | nfet_min_ua | pfet_max_ua | nfet_max_ua |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

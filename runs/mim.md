@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-mim) from Magic's extraction of lone MIM units and of the drawn leaves, and simulations with every leaf extracted from its layout.
+Written by runs/mim.py (make run-mim) from Magic's extraction of lone MIM units and of the drawn leaves, and simulations with every leaf extracted from its layout.
 
 Each lone unit comes from the kit's generator, and `signoff extract` extracts it as it extracts a leaf. The extra capacitance is what the extracted netlist carries between the two plates beside the cap_mim_m3_1 device itself.
 

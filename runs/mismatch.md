@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-mismatch) from simulations with every leaf extracted from its layout.
+Written by runs/mismatch.py (make run-mismatch) from simulations with every leaf extracted from its layout.
 
 | corner | input (V) | samples | mean error (mV) | sigma (mV) | worst (mV) |
 |---|---|---|---|---|---|

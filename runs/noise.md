@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-noise) from simulations of the schematic.
+Written by runs/noise.py (make run-noise) from simulations of the schematic.
 
 | run | corner | kT/C (uV) | op-amp in hold (uV) | op-amp in track (uV) | estimate (uV) |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-pz) from ngspice .pz on the schematic and on the leaves extracted from their layouts.
+Written by runs/pz.py (make run-pz) from ngspice .pz on the schematic and on the leaves extracted from their layouts.
 
 | circuit at tt | poles | right-half-plane poles | complex poles | poles from 1 to 100 MHz |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-r3) from simulations with every leaf extracted from its layout, and the model fitted to them.
+Written by runs/r3.py (make run-r3) from simulations with every leaf extracted from its layout, and the model fitted to them.
 
 | corner | source | HD2 at 468.75 kHz, 1 Vpp (dBc) | HD2 at 968.75 kHz, 0.9 Vpp (dBc) | rise (dB) |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-stress) from simulations of the schematic (the attempts) and of the leaves extracted from their layouts (the switch as drawn).
+Written by runs/stress.py (make run-stress) from simulations of the schematic (the attempts) and of the leaves extracted from their layouts (the switch as drawn).
 
 | attempt | input, -40 C (V) | input, 105 C (V) | flip, -40 C (V) | flip, 105 C (V) | turn-off at ss_cold (ns) | input path at ss_hot (ohm) | SFDR at ss_hot (dB) |
 |---|---|---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-supply) from simulations with every leaf extracted from its layout, and of the schematic for the attempts.
+Written by runs/supply.py (make run-supply) from simulations with every leaf extracted from its layout, and of the schematic for the attempts.
 
 | corner | psrr_10k_db (dB) | psrr_100k_db (dB) | psrr_1meg_db (dB) | psrr_10meg_db (dB) | output stage quiet, 100 kHz / 1 MHz (dB) |
 |---|---|---|---|---|---|

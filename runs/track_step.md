@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-track_step) from simulations of the schematic.
+Written by runs/track_step.py (make run-track_step) from simulations of the schematic.
 
 | corner | loop_track margin (deg) | damping from margin | predicted overshoot (%) | measured overshoot (%) |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-tradeoff) from simulations of the schematic.
+Written by runs/tradeoff.py (make run-tradeoff) from simulations of the schematic.
 
 | variant | slew up/down (V/us) | settling time up/down (ns) | error at 180 ns (mV) | noise (uV) | hold / track margin (deg) |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by runs/review.py (make run-wiring) from Magic's extraction of the drawn track-and-hold.
+Written by runs/wiring.py (make run-wiring) from Magic's extraction of the drawn track-and-hold.
 
 | net | to | extracted (fF) | budget (fF) | verdict |
 |---|---|---|---|---|
