@@ -47,11 +47,11 @@ xmain bottom gate source vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 ad=27.84 as=27.
 * boost capacitor and its charge path
 * the n-wells of xcharge and xboost sit on boost_top, which rises above vdd.
 xcboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
-xcboost2 boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF more, boost ratio about 0.92
+xcboost2 boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF more, so the top dips little when it shares with the gate at turn-on
 xcharge boost_top gate vdd boost_top sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed boost_top discharge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the capacitor about 17 mV under vdd at ff, 1.9 v, so the turn-on kicks stay within it
 xbottom boost_bottom delay1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ small, sets the collapse rate
-xbottomhold boost_bottom discharge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ holds the bottom while the top is dragged or shared
+xbottomhold boost_bottom discharge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds the bottom while the top is dragged or shared, small so its release kicks the bottom little
 
 * boost path
 * xfollow takes the switch source and not vin, so the drop across xseries stays out of vgs.
@@ -70,5 +70,6 @@ xpark1 cascode_source track_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=
 xpark2 cascode_source discharge vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xpull1 cascode_source discharge pull_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpull2 pull_stack track_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xccascode cascode_source vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ takes the kick of xpull1's gate edge while neither park device holds the node
 
 .ends bootstrap_switch

@@ -39,7 +39,7 @@ SWITCH = [
     "xboosthold", "xbleed", "xcascode", "xcharge", "xboost", "xfollow", "xmain", "xseries",
 ]
 # delay capacitor over the phase logic, the boost capacitors right-aligned over the switch
-CAPACITORS_LEFT = ["xcdelay3"]
+CAPACITORS_LEFT = ["xcdelay3", "xccascode"]
 CAPACITORS_RIGHT = ["xcboost2", "xcboost"]
 
 # the high-voltage n-wells keep 2 um to every other n-well, of any net

@@ -16,31 +16,41 @@ ABSTRACT = f"build/lef/{CELL}.lef"
 WORK = f"build/layout/{CELL}"
 
 # the flip switch ports continue on the tracks that its own cell ends them on
-FLIP_NETS = {"vss": "vss", "vdd": "vdd", "track": "hold", "vin": "out", "bottom": "bottom"}
+FLIP_NETS = {"vss": "vss", "vdd": "vdd", "track": "flip_hold", "vin": "out", "bottom": "bottom"}
 LEFT_PORTS = ["vss", "vdd", "hold", "out", "bottom"]
 RIGHT_PORTS = ["x", "vcm", "track_early"]
+# hold reaches the left edge under the flip switch, whose own phase input is the delayed flip_hold
+UNDER = {"hold": -1.0}
 
 ROTATED = {"xreference_up", "xreference_down"}
 
 # the reset switch in two fingers, with x on the shared middle diffusion, and the wide boost device in four
-FINGERS = {"xreset": 2, "xreset_boost": 4, "xreset_drive": 2}
+FINGERS = {"xreset": 2, "xreset_boost": 4, "xreset_drive": 2, "xreset_pull": 2, "xreset_pullen": 2, "xreset_boostoff": 2, "xreset_limit": 4}
 
 # the reset phase logic sits above the channel at the left and the reset switch with its
 # boost and pull-down below it at the right, so that their stubs never meet
 LOGIC = [
-    "xreset_invertn", "xreset_invertp", "xreset_buffern", "xreset_bufferp", "xreset_lagn", "xreset_lagp",
-    "xreset_pulsepa", "xreset_pulsepb", "xreset_pulsena", "xreset_pulsenb", "xreset_holdn", "xreset_holdp",
+    "xflip_delayn1", "xflip_delayp1", "xflip_delayn2", "xflip_delayp2", "xflip_delayn3", "xflip_delayp3",
+    "xlatch_holdn", "xlatch_holdp", "xlatch_setn1", "xlatch_setn2", "xlatch_setn3", "xlatch_setp1", "xlatch_setp2",
+    "xlatch_setp3", "xlatch_resetn1", "xlatch_resetn2", "xlatch_resetp1", "xlatch_resetp2",
+    "xreset_invertn", "xreset_armn", "xreset_armholdn", "xreset_invertp", "xreset_armp", "xreset_armholdp",
+    "xreset_closen", "xreset_closep", "xreset_buffern", "xreset_bufferp", "xreset_lagn", "xreset_lagp",
+    "xreset_earlyn", "xreset_earlyp", "xreset_pulsepc", "xreset_pulsepa", "xreset_pulsepb", "xreset_pulsepd",
+    "xreset_pulsena", "xreset_pulsenb", "xreset_pulsend", "xreset_pulsenc",
+    "xreset_holdn", "xreset_holdp", "xidle_charge", "xidle_hold", "xidle_early", "xidle_invertn", "xidle_invertp",
+    "xidle_buffern", "xidle_bufferp",
 ]
 SWITCH = [
-    "xreset_pull", "xreset_drive", "xreference_up", "xreference_down", "xreset_bottom", "xreset_boostdn", "xreset_boostcas", "xreset_boostup", "xreset_boostkeep",
-    "xreset_follow", "xreset_charge", "xreset_bleed", "xreset_boost", "xreset",
+    "xreset_pullen", "xreset_pull", "xreset_drive", "xreference_up", "xreference_down", "xreset_bottom", "xreset_clamp",
+    "xreset_boostarm", "xreset_boostdn", "xreset_boostcas", "xreset_boostup", "xreset_boostkeep", "xreset_boostoff",
+    "xreset_limit", "xreset_follow", "xreset_charge", "xreset_bleed", "xreset_boost", "xreset",
 ]
 SWITCH_TRACKS = ["reset_boost_stack", "reset_boost_gate", "reset_gate", "reset_bottom", "reset_top", "reset_reference"]
 # delay capacitors over the logic; the rest right-aligned over the switch,
 # the sampling capacitor last so that x leaves on the right edge
-CAPACITORS_LOGIC = ["xcreset_hold"]
+CAPACITORS_LOGIC = ["xcreset_arm", "xcreset_hold", "xcidle"]
 CAPACITORS_TOP = [
-    "xcreset_divide", "xcreset_boost1", "xcreset_boost2",
+    "xcreset_divide", "xcreset_lift", "xcreset_boost1", "xcreset_boost2",
     "xcsample1", "xcsample2", "xcsample3", "xcsample4",
 ]
 # vcm decoupling and the capacitor-bottom level below the logic
@@ -51,9 +61,11 @@ GAP = 2.1
 SPACE = 0.5
 TRACK = 0.4
 STUB = 0.2
+# out of the reset switch rises this far left of its body stub
+RISER = 0.8
 # the tracks that the flip switch continues keep its widths
 WIDE = {"out": 1.5, "bottom": 1.5}
-SPACING = {"m2": 0.14, "m4": 0.3}
+SPACING = {"m1": 0.14, "m2": 0.14, "m4": 0.3}
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -65,7 +77,7 @@ LAYER = {
 
 def generator_of(name, model, parameters):
     kind = model.replace("sky130_fd_pr__", "")
-    if kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+    if kind in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"):
         fingers = FINGERS.get(name, 1)
         return model, {
             "w": round(float(parameters["w"]) / fingers, 4), "l": parameters["l"],
@@ -105,6 +117,40 @@ def resistor_exits(drawing, cell, trans, nets):
         (second, snap(high.center().x), snap(high.center().y), "m1"),
         body_exit(drawing, m1, tap, ring, body),
     ]
+
+
+def reset_exits(drawing, cell, trans, nets):
+    # x leaves the top end of its middle stripe and out the bottom ends of the outer stripes. out then
+    # rises left of the body stub, so that the x stub crosses no out wiring and vss runs between the
+    # two. out beside x would couple the held output onto x in hold, which is a gain error.
+    dbu = drawing.layout.dbu
+    drain, _, source, _ = nets
+    m1 = drawing.region(cell, "m1", trans)
+    diff = drawing.region(cell, "diff", trans)
+    stripes = sorted(boxes(m1.interacting(diff), dbu), key=lambda item: item.left)
+    exits = [item for item in mos_exits(drawing, cell, trans, nets) if item[0] not in (drain, source)]
+    _, body_x, _, _ = exits[-1]
+    riser = snap(body_x - RISER)
+
+    low = snap(stripes[0].bottom + 0.25)
+    pads = []
+    for number, stripe in enumerate(stripes):
+        x = snap(stripe.center().x)
+        if number % 2:
+            exits.append((source, x, snap(stripe.top - 0.25), "m1"))
+            continue
+        drawing.centred("m1", x, low, 0.29, 0.35)
+        drawing.centred("via1", x, low, 0.15, 0.15)
+        drawing.centred("m2", x, low, 0.26, 0.35)
+        pads.append(x)
+
+    # outer stripes joined on metal 2, then metal 1 under the body stub to the riser
+    straps = [(drain, "m2", db.DBox(pads[0] - 0.13, low - 0.15, pads[-1] + 0.13, low + 0.15)),
+              (drain, "m1", db.DBox(riser - 0.145, low - 0.175, pads[0], low + 0.175))]
+    for _, layer, box in straps:
+        drawing.box(layer, box.left, box.bottom, box.right, box.top)
+    exits.append((drain, riser, low, "m1"))
+    return exits, straps
 
 
 def capacitor_exits(drawing, cell, trans, nets, above=False):
@@ -168,6 +214,7 @@ def main():
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top, LAYER)
     exits = []
+    straps = []
 
     def nets_of(names):
         found = []
@@ -192,7 +239,7 @@ def main():
     switch_nets = [net for net in SWITCH_TRACKS if net in nets_of(SWITCH)] + nets_of(SWITCH)
     logic_nets = nets_of(LOGIC)
     shared = [net for net in logic_nets if net in switch_nets]
-    nets = LEFT_PORTS + ["track_early"]
+    nets = LEFT_PORTS + ["flip_hold", "track_early"]
     for net in [net for net in switch_nets if net not in shared] + shared + logic_nets:
         if net not in nets and net not in ("vcm", "x"):
             nets.append(net)
@@ -233,6 +280,10 @@ def main():
             raise SystemExit(f"{name} reaches into the channel")
         if "res_" in model:
             exits += resistor_exits(drawing, cell, trans, nets_of_device)
+        elif name == "xreset":
+            found, drawn_straps = reset_exits(drawing, cell, trans, nets_of_device)
+            exits += found
+            straps += drawn_straps
         else:
             exits += mos_exits(drawing, cell, trans, nets_of_device)
         x = box.right + GAP
@@ -260,7 +311,7 @@ def main():
         x = cell.bbox().transformed(trans).to_dtype(layout.dbu).right + GAP
 
     # stubs from every exit to the track of its net
-    stubs = []
+    stubs = list(straps)
     vias = []
     for net, x, y, kind in exits:
         ty = track_y[net]
@@ -289,8 +340,15 @@ def main():
         ty = track_y[net]
         xs = [x for name, x, _, _ in exits if name == net] or [flip_box.right]
         left, right = min(xs) - 0.5, max(xs) + 0.5
-        if net in LEFT_PORTS:
+        if (net in LEFT_PORTS and net not in UNDER) or net in FLIP_NETS.values():
             left = flip_box.left - 0.5
+        if net in UNDER:
+            drop = snap(flip_box.right + 1.5)
+            left = drop - 0.2
+            drawing.centred("via2", drop, ty, 0.2, 0.2)
+            drawing.box("m2", drop - 0.15, UNDER[net] - 0.2, drop + 0.15, ty + 0.2)
+            drawing.centred("via2", drop, UNDER[net], 0.2, 0.2)
+            drawing.box("m3", flip_box.left - 0.5, UNDER[net] - width[net] / 2, drop + 0.2, UNDER[net] + width[net] / 2)
         if net in RIGHT_PORTS:
             right = full.right + 0.5
         drawing.box("m3", left, ty - width[net] / 2, right, ty + width[net] / 2)
@@ -303,7 +361,7 @@ def main():
 
     # port labels at the track ends
     for net in LEFT_PORTS + RIGHT_PORTS:
-        ty = track_y[net]
+        ty = UNDER.get(net, track_y[net])
         x = flip_box.left if net in LEFT_PORTS else full.right
         drawing.box("m3_pin", x - 0.5, ty - width[net] / 2, x + 0.5, ty + width[net] / 2)
         for layer in ("m3_label", "m3_pin"):

@@ -7,8 +7,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from measure.netlist import read_subcircuits
-
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "runs"
 CONFIG = "runs/runs.toml"
@@ -19,6 +17,9 @@ WORKERS = int(os.environ.get("REVIEW_WORKERS", "6"))
 LEAVES = ["bootstrap_switch", "sampling_network", "input_stage", "output_stage", "bias_network"]
 STRESS_DECK = "benches/stress.sp"
 STRESS_POST = "python3 benches/post/stress.py --from 500e-9"
+# every bench that the stress post script judges, by its deck and post command
+STRESS_BENCHES = [(STRESS_DECK, STRESS_POST), ("benches/stress_rails.sp", "python3 benches/post/stress.py --from 745e-9"),
+                  ("benches/powerup.sp", "python3 benches/post/stress.py --from 0")]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 
 
@@ -74,10 +75,11 @@ def variant(tag, edits, sources=None):
     config = (ROOT / CONFIG).read_text().replace('schematic = "cells/{cell}.spice"',
                                                  f'schematic = "build/runs/variants/{tag}/{{cell}}.spice"')
 
-    # the stress bench reads the devices of the copy and saves every net of its switch
+    # the stress benches read the devices of the copy and save every net that its figures read
     relative = folder.relative_to(ROOT)
-    config = config.replace(f'deck = "{STRESS_DECK}"', f'deck = "{stress_deck(folder).relative_to(ROOT)}"')
-    config = config.replace(f'post = "{STRESS_POST}"', f'post = "{STRESS_POST} --cells {relative}"')
+    for deck, post in STRESS_BENCHES:
+        config = config.replace(f'deck = "{deck}"', f'deck = "{stress_deck(folder, deck).relative_to(ROOT)}"')
+        config = config.replace(f'post = "{post}"', f'post = "{post} --cells {relative}"')
     path = BUILD / "variants" / f"{tag}.toml"
     path.write_text(config)
     return str(path.relative_to(ROOT))
@@ -121,17 +123,18 @@ def capacitance(netlist, first, second):
     return total
 
 
-def stress_deck(folder):
-    deck = (ROOT / STRESS_DECK).read_text()
-    ports, instances = read_subcircuits([folder / "bootstrap_switch.spice"])["bootstrap_switch"]
-    nets = sorted({net for _, names, _ in instances for net in names} - set(ports))
-    missing = [net for net in nets if f"v(xinput.{net})" not in deck]
-    if missing:
-        saves = " ".join(f"v({path}.{net})" for net in missing for path in ("xinput", "xsample.xflip"))
-        deck, count = re.subn(r"^(tran .*)$", rf"save {saves}\n\1", deck, count=1, flags=re.M)
-        if count != 1:
-            raise RunFailed(f"no tran line in {STRESS_DECK}")
-    path = folder / "stress.sp"
+def stress_deck(folder, source):
+    saves = folder / "stress_nets.spice"
+    if not saves.exists():
+        result = subprocess.run([sys.executable, "benches/post/stress.py", "--cells", str(folder), "--nets", str(saves)],
+                                cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RunFailed(f"no save card for {folder.name}: {result.stderr.strip()[-300:]}")
+    deck = (ROOT / source).read_text()
+    deck, count = re.subn(r"^\.include benches/fixture/stress_nets\.spice$", f".include {saves.relative_to(ROOT)}", deck, flags=re.M)
+    if count != 1:
+        raise RunFailed(f"{source} does not include benches/fixture/stress_nets.spice")
+    path = folder / Path(source).name
     path.write_text(deck)
     return path
 

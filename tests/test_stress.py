@@ -6,7 +6,7 @@ import pytest
 
 from measure.netlist import is_thick, read_devices, read_subcircuits
 from measure.raw import read_raw
-from measure.stress import INVERSION_V, device_peaks, peaks, worst
+from measure.stress import device_junctions, device_peaks, forward_bias, peaks, worst, worst_junction
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -104,33 +104,44 @@ def test_refuses_open_subcircuit(tmp_path):
 
 # terminal pairs
 
+NFET = {"drain": "d", "gate": "g", "source": "s", "bulk": "0"}
+
+
 def test_nfet_pairs():
     nets = {"d": np.array([0.4, 0.4, 1.4]), "g": np.array([0.0, 2.3, 0.0]), "s": np.array([0.4, 0.4, 1.4])}
-    found = peaks("nfet", {"drain": "d", "gate": "g", "source": "s", "bulk": "0"}, nets, 3)
+    found = peaks("nfet", NFET, nets, 3)
     assert found["gs"] == pytest.approx(1.9)
     assert found["gd"] == pytest.approx(1.9)
     assert found["ds"] == pytest.approx(0.0)
-    # the gate is 2.3 V above the bulk only while the channel is inverted
-    assert found["gb"] == pytest.approx(0.0)
-
-
-def test_gate_to_bulk_outside_inversion():
-    # gate 2.3 V and both channel ends 2.0 V: not inverted, so the oxide faces the bulk
-    nets = {"d": np.array([2.0, 0.0]), "g": np.array([2.3, 0.0]), "s": np.array([2.0, 0.0])}
-    found = peaks("nfet", {"drain": "d", "gate": "g", "source": "s", "bulk": "0"}, nets, 2)
-    assert found["gb"] == pytest.approx(2.3)
-    nets["g"] = np.array([2.0 + INVERSION_V + 0.01, 0.0])
-    assert peaks("nfet", {"drain": "d", "gate": "g", "source": "s", "bulk": "0"}, nets, 2)["gb"] == 0.0
-
-
-def test_pfet_inversion_has_the_other_sign():
-    # a pfet with its well on a boosted node and its gate low is inverted
-    nets = {"top": np.array([3.0, 1.9]), "g": np.array([0.8, 1.9]), "d": np.array([3.0, 1.9])}
-    found = peaks("pfet", {"drain": "d", "gate": "g", "source": "top", "bulk": "top"}, nets, 2)
-    assert found["gs"] == pytest.approx(2.2)
+    # the gate is only ever above the bulk, never on the accumulation side
     assert found["gb"] == 0.0
-    nets["g"] = np.array([2.9, 1.9])
-    assert peaks("pfet", {"drain": "d", "gate": "g", "source": "top", "bulk": "top"}, nets, 2)["gb"] == pytest.approx(0.1)
+
+
+def test_gate_above_the_bulk_is_judged_against_the_channel():
+    # a gate 0.50 and 0.51 V above a 1.39 V channel and 1.9 V above the bulk is judged by gs alone
+    for gate, expected in ((1.89, 0.50), (1.90, 0.51)):
+        nets = {"d": np.array([1.39, 0.0]), "g": np.array([gate, 0.0]), "s": np.array([1.39, 0.0])}
+        found = peaks("nfet", NFET, nets, 2)
+        assert found["gb"] == 0.0
+        assert worst([("xmain", "nfet", found)]) == ("xmain", "gs", pytest.approx(expected))
+
+
+def test_nfet_gate_below_the_bulk():
+    nets = {"d": np.array([0.5, 0.5]), "g": np.array([0.2, 0.9]), "s": np.array([0.5, 0.5]), "b": np.array([0.5, 0.5])}
+    found = peaks("nfet", dict(NFET, bulk="b"), nets, 2)
+    assert found["gb"] == pytest.approx(0.3)
+    nets = {"d": np.zeros(2), "g": np.array([0.0, -0.3]), "s": np.zeros(2)}
+    assert peaks("nfet", NFET, nets, 2)["gb"] == pytest.approx(0.3)
+
+
+def test_pfet_gate_to_well_has_the_other_sign():
+    terminals = {"drain": "d", "gate": "g", "source": "w", "bulk": "w"}
+    nets = {"w": np.array([1.8, 1.8]), "g": np.array([2.0, 1.8]), "d": np.array([1.8, 0.0])}
+    assert peaks("pfet", terminals, nets, 2)["gb"] == pytest.approx(0.2)
+    nets["g"] = np.array([0.5, 1.8])
+    found = peaks("pfet", terminals, nets, 2)
+    assert found["gb"] == 0.0
+    assert found["gs"] == pytest.approx(1.3)
 
 
 def test_capacitor_plates():
@@ -157,16 +168,77 @@ def test_resistors_are_not_judged():
     assert table == []
 
 
+def test_refuses_a_waveform_of_the_wrong_length():
+    with pytest.raises(ValueError, match="net b has 3 points, not 2"):
+        peaks("cap", {"top": "a", "bottom": "b"}, {"a": np.zeros(2), "b": np.zeros(3)}, 2)
+
+
+# junctions
+
+PFET = {"drain": "d", "gate": "g", "source": "s", "bulk": "w"}
+
+
+def test_nfet_source_below_its_bulk():
+    nets = {"d": np.array([0.3, 0.3]), "g": np.zeros(2), "s": np.array([0.0, -0.5])}
+    found = forward_bias("nfet", NFET, nets, 2)
+    assert found["source"] == (pytest.approx(0.5), 1)
+    assert found["drain"][0] == pytest.approx(-0.3)
+    assert "well" not in found
+
+
+def test_pfet_drain_above_its_well():
+    nets = {"d": np.array([1.5, 1.9]), "g": np.zeros(2), "s": np.array([1.5, 1.5]), "w": np.array([1.5, 1.5])}
+    found = forward_bias("pfet", PFET, nets, 2)
+    assert found["drain"] == (pytest.approx(0.4), 1)
+    assert found["source"][0] == pytest.approx(0.0)
+    assert found["well"][0] == pytest.approx(-1.5)
+
+
+def test_well_below_the_substrate():
+    nets = {"d": np.array([-0.2, 0.0]), "g": np.zeros(2), "s": np.array([-0.2, 0.0]), "w": np.array([-0.2, 0.0])}
+    assert forward_bias("pfet", PFET, nets, 2)["well"] == (pytest.approx(0.2), 0)
+
+
+def test_reverse_bias_reads_the_largest_value():
+    nets = {"d": np.array([1.0, 1.2]), "g": np.zeros(2), "s": np.zeros(2)}
+    table = device_junctions([("xn", "nfet", NFET)], nets, 2)
+    assert worst_junction(table) == ("xn", "source", 0.0, 0)
+    nets["s"] = np.array([0.7, 0.4])
+    assert worst_junction(device_junctions([("xn", "nfet", NFET)], nets, 2)) == ("xn", "source", pytest.approx(-0.4), 1)
+
+
+def test_worst_junction_in_both_orders():
+    low = ("low", "nfet", {"source": (0.1, 3), "drain": (0.25, 4)})
+    high = ("high", "pfet", {"source": (-0.2, 0), "drain": (0.1, 1), "well": (0.3, 2)})
+    assert worst_junction([low, high]) == ("high", "well", 0.3, 2)
+    assert worst_junction([high, low]) == ("high", "well", 0.3, 2)
+    swapped = ("low", "nfet", {"drain": (0.25, 4), "source": (0.1, 3)})
+    assert worst_junction([swapped]) == worst_junction([low]) == ("low", "drain", 0.25, 4)
+    with pytest.raises(ValueError):
+        worst_junction([])
+
+
+def test_junctions_of_mos_devices_only():
+    devices = [("c", "cap", {"top": "a", "bottom": "b"}), ("r", "res", {"first": "a", "second": "b", "bulk": "0"})]
+    assert device_junctions(devices, {}, 2) == []
+    with pytest.raises(ValueError, match="no junction rule"):
+        forward_bias("cap", {"top": "a", "bottom": "b"}, {"a": np.zeros(2), "b": np.zeros(2)}, 2)
+
+
+def test_junction_refuses_garbled_input():
+    nets = {"d": np.zeros(2), "g": np.zeros(2), "s": np.zeros(2), "w": np.zeros(2)}
+    with pytest.raises(ValueError, match="no waveform of net w"):
+        forward_bias("pfet", PFET, {name: nets[name] for name in "dgs"}, 2)
+    with pytest.raises(ValueError, match="net s has 3 points, not 2"):
+        forward_bias("pfet", PFET, dict(nets, s=np.zeros(3)), 2)
+    with pytest.raises(ValueError, match="net d has a value that is not finite"):
+        forward_bias("pfet", PFET, dict(nets, d=np.array([0.0, np.nan])), 2)
+
+
 # the bench's post script on a synthetic record of every judged net
 
 def judged_nets(post):
-    cells = sorted((ROOT / "cells").glob("*.spice"))
-    nets = set()
-    for instance, (cell, connections) in post.LEAVES.items():
-        for name, kind, _, terminals in read_devices(cells, cell, instance, connections):
-            if post.group(name, kind):
-                nets.update(net for net in terminals.values() if net != "0")
-    return sorted(nets)
+    return post.needed_nets(post.judged_devices(ROOT / "cells"))
 
 
 def test_post_reports_each_switch(tmp_path, post, parse):
@@ -178,9 +250,11 @@ def test_post_reports_each_switch(tmp_path, post, parse):
     # a boosted reset gate 2.3 V above a 0.4 V output after 500 ns; the same peak before it is not judged
     columns["xsample.reset_gate"] = np.where(time > 0.55e-6, 2.7, np.where(time < 0.2e-6, 3.5, 0.9))
     columns["out"] = np.where(time > 0.55e-6, 0.4, 0.9)
-    # the input switch boosted 1.7 V above its channel; the thick-oxide reset pull-down holds the
-    # 2.7 V gate against vss
+    # the input switch boosted 1.7 V above its channel and the flip switch 1.5 V; the thick-oxide
+    # reset pull-down, its enable closed, holds the 2.7 V gate against vss
+    columns["xsample.reset_pull_stack"] = np.zeros(time.size)
     columns["xinput.gate"] = np.where(time > 0.55e-6, 2.6, 0.9)
+    columns["xsample.xflip.gate"] = np.where(time > 0.55e-6, 2.4, 0.9)
     names = ["time"] + [f"v({net})" for net in nets]
     write_raw(tmp_path / "stress.raw", names, [time] + [columns[net] for net in nets])
 
@@ -189,7 +263,7 @@ def test_post_reports_each_switch(tmp_path, post, parse):
     values = parse(result.stdout)
     assert values["stress_reset_v"] == pytest.approx(2.3, abs=1e-4)
     assert values["stress_input_v"] == pytest.approx(1.7, abs=1e-4)
-    assert values["stress_flip_v"] == pytest.approx(0.9, abs=1e-4)
+    assert values["stress_flip_v"] == pytest.approx(1.5, abs=1e-4)
     assert values["stress_thick_v"] == pytest.approx(2.7, abs=1e-4)
     assert values["stress_v"] == pytest.approx(2.3, abs=1e-4)
     assert "xsample.xreset" in (tmp_path / "stress.md").read_text()
@@ -200,10 +274,11 @@ def test_post_reads_flattened_names(tmp_path, post, parse):
     nets = judged_nets(module)
     time = np.linspace(0, 1e-6, 11)
     names = ["time"] + [f"v({net.replace('xsample.xflip.', 'xsample.xflip_')})" for net in nets]
-    write_raw(tmp_path / "stress.raw", names, [time] + [np.full(time.size, 0.9) for _ in nets])
+    columns = [np.full(time.size, 1.6 if net == "xsample.xflip.gate" else 0.9) for net in nets]
+    write_raw(tmp_path / "stress.raw", names, [time] + columns)
     result = post("stress", tmp_path, "--from", "0")
     assert result.returncode == 0, result.stderr
-    assert parse(result.stdout)["stress_flip_v"] == pytest.approx(0.9, abs=1e-9)
+    assert parse(result.stdout)["stress_flip_v"] == pytest.approx(0.7, abs=1e-9)
 
 
 def test_post_judges_boost_capacitors_only():
@@ -234,13 +309,15 @@ def test_post_judges_thick_oxide_apart(tmp_path, post, parse):
     columns = {net: np.full(time.size, 0.9) for net in nets}
     columns["vdd"] = np.full(time.size, 1.8)
     columns["xsample.reset_gate"] = np.where(time > 0.55e-6, 2.7, 0.9)
+    columns["xsample.reset_pull_stack"] = np.zeros(time.size)
     columns["out"] = np.where(time > 0.55e-6, 0.4, 0.9)
     write_raw(tmp_path / "stress.raw", ["time"] + [f"v({net})" for net in nets], [time] + [columns[net] for net in nets])
     result = post("stress", tmp_path, "--from", "500e-9", "--cells", str(cells))
     assert result.returncode == 0, result.stderr
     values = parse(result.stdout)
     assert values["stress_thick_v"] == pytest.approx(2.7, abs=1e-4)
-    assert values["stress_reset_v"] == pytest.approx(1.8, abs=1e-4)
+    # of the reset devices only the boost limiter stays thin: out at 0.4 V under its 0.9 V channel
+    assert values["stress_reset_v"] == pytest.approx(0.5, abs=1e-4)
 
 
 def test_post_fails_on_a_missing_net(tmp_path, post):
@@ -258,3 +335,101 @@ def test_post_fails_without_a_record(tmp_path, post):
     result = post("stress", tmp_path, "--from", "0")
     assert result.returncode != 0
     assert "missing" in result.stderr
+
+
+def junction_record(path, nets, time, early=None):
+    # every judged net at mid-rail under vdd and boosted tops at vdd, so no junction is forward biased
+    columns = {net: np.full(time.size, 0.9) for net in nets}
+    for net in ("vdd", "xinput.boost_top", "xsample.xflip.boost_top", "xsample.reset_top"):
+        columns[net] = np.full(time.size, 1.8)
+    late = time > 0.55e-6
+    columns["xinput.boost_top"][late] = 1.4
+    columns["xsample.xflip.boost_top"][late] = 1.55
+    columns["xsample.reset_bottom"][late] = -0.5
+    if early is not None:
+        columns["xsample.reset_bottom"][0] = early
+    write_raw(path, ["time"] + [f"v({net})" for net in nets], [time] + [columns[net] for net in nets])
+
+
+def test_post_reports_junctions(tmp_path, post, parse):
+    # the charge devices' vdd sources 0.4 and 0.25 V above their wells, the reset capacitor bottom
+    # 0.5 V under vss at the thick pull-down's drain and the thin follower's source
+    nets = judged_nets(load_post())
+    time = np.linspace(0, 1e-6, 11)
+    junction_record(tmp_path / "stress.raw", nets, time, early=-0.8)
+    result = post("stress", tmp_path, "--from", "500e-9")
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert values["junction_input_v"] == pytest.approx(0.4, abs=1e-4)
+    assert values["junction_flip_v"] == pytest.approx(0.25, abs=1e-4)
+    assert values["junction_reset_v"] == pytest.approx(0.5, abs=1e-4)
+    assert values["junction_v"] == pytest.approx(0.5, abs=1e-4)
+    table = (tmp_path / "stress.md").read_text()
+    assert "| reset | xsample.xreset_bottom | drain | 0.5000 | 600.00 |" in table
+    assert "| reset | xsample.xreset_follow | source | 0.5000 | 600.00 |" in table
+    assert "| input | xinput.xcharge | source | 0.4000 | 600.00 |" in table
+
+
+def test_post_judges_junctions_from_time_zero(tmp_path, post, parse):
+    nets = judged_nets(load_post())
+    time = np.linspace(0, 1e-6, 11)
+    junction_record(tmp_path / "stress.raw", nets, time, early=-0.8)
+    result = post("stress", tmp_path, "--from", "0")
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert values["junction_reset_v"] == pytest.approx(0.8, abs=1e-4)
+    assert values["junction_input_v"] == pytest.approx(0.4, abs=1e-4)
+    assert "| reset | xsample.xreset_bottom | drain | 0.8000 | 0.00 |" in (tmp_path / "stress.md").read_text()
+
+
+# saved nets
+
+SAVES = ROOT / "benches" / "fixture" / "stress_nets.spice"
+
+
+def save_line(deck):
+    lines = []
+    for line in deck.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    saves = [line.split()[1:] for line in lines if line.split()[:1] == [".save"]]
+    assert len(saves) == 1, f"{deck.name} has {len(saves)} save lines"
+    return set(saves[0])
+
+
+def read_nets(post, folder):
+    result = post("stress", folder, "--nets", str(folder / "nets.txt"))
+    assert result.returncode == 0, result.stderr
+    return sorted(save_line(folder / "nets.txt"))
+
+
+def test_post_lists_the_nets_it_reads(tmp_path, post):
+    listed = read_nets(post, tmp_path)
+    assert listed == sorted(set(listed))
+    assert {"v(vdd)", "v(out)", "v(xinput.gate)", "v(xsample.xflip.boost_top)", "v(xsample.reset_top)"} <= set(listed)
+    # ground, and vin, which only the series resistor touches, are not read
+    assert "v(0)" not in listed
+    assert "v(vin)" not in listed
+    assert listed == [f"v({net})" for net in judged_nets(load_post())]
+
+
+def test_stress_decks_save_their_nets():
+    for deck in ("stress.sp", "stress_rails.sp", "powerup.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include benches/fixture/stress_nets.spice" in text, deck
+        assert "\nsave " not in text and "\n.save " not in text, f"{deck} saves nets of its own"
+
+
+def test_saved_nets_are_those_read(tmp_path, post):
+    read = set(read_nets(post, tmp_path))
+    saved = save_line(SAVES)
+    assert not read - saved, f"{SAVES.name} does not save {sorted(read - saved)}"
+    assert not saved - read, f"{SAVES.name} saves {sorted(saved - read)}, which no figure reads"
+
+
+def test_saved_nets_are_the_post_scripts_card(tmp_path, post):
+    read_nets(post, tmp_path)
+    assert (tmp_path / "nets.txt").read_text() == SAVES.read_text()
+
