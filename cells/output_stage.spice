@@ -1,8 +1,9 @@
 .subckt output_stage fold_a fold_b out pcas ncas nbias ab_n vdd vss
 
 * folded cascodes, 45 uA each at rest
-xmc1 ba pcas fold_a vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xmc2 gp pcas fold_b vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* wells tied to their sources, because with wells on vdd the body effect carried the supply onto the fold nodes
+xmc1 ba pcas fold_a fold_a sky130_fd_pr__pfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmc2 gp pcas fold_b fold_b sky130_fd_pr__pfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * summing mirror, low-voltage cascode
 * 3 kohm degeneration halves the mirror's noise current

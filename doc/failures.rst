@@ -454,3 +454,21 @@ opened a new plot and lost the first one's measures, which are now taken
 before it. A capacitor of 1 pF from gp to vdd and pcas decoupled to vss left
 the rejection where it was (runs/supply.md), and the gp capacitor cost 1.1
 to 1.6 deg of margin.
+
+Reset switch wiring beside x
+----------------------------
+
+With the reset switch drawn in two fingers and x on the middle diffusion,
+every stripe first took its own metal 2 stub straight up to its track. The two
+out stubs ran 10 um beside the x stub, 0.28 um away, and the x stub then
+crossed the out track. A function run at tt on the whole track-and-hold
+extracted (not kept under runs/) found 2.73 fF from out to x and a held error
+that fell by 1.31 mV for each volt of input. In hold the open switch leaves
+this capacitance beside Cs with no charge from track, so it lowers the gain by
+its ratio to Cs. x now leaves the top end of its stripe, and out leaves the
+bottom ends of the outer stripes and rises left of the body stub, so the x
+stub crosses no out wiring and vss runs between them. The coupling run
+(runs/coupling.md, whole extracted, tt) gives 0.91 fF and -0.45 mV/V, and
+-0.02 mV/V with the capacitors between out and x deleted. About 0.77 fF of
+what is left lies between the stripes that the kit's generator draws (Magic's
+extraction of the lone device, not kept under runs/).

@@ -24,21 +24,27 @@ RING = {"guard": 1, "viagb": 100, "viagt": 100}
 
 # finger counts of the transistors; the even stripes, outer ones included, are sources
 FINGERS = {
-    "xmab_r": 4, "xmn_r": 2, "xmsink_p": 2, "xmsink_pc": 2, "xmnc_r": 1,
-    "xmp_r": 2, "xmsrc_nc": 2, "xmpc_r": 4,
+    "xmab_r": 4, "xmn_r": 2, "xmsink_p": 2, "xmsink_pc": 2, "xmsink_lp": 2, "xmlp_r": 4,
+    "xmpc_lp1": 1, "xmpc_lp2": 1, "xmnc_r": 1,
+    "xmp_r": 2, "xmsrc_nc": 2, "xmsrc_lp": 2, "xmpc_r": 4,
 }
 # resistors in series segments of one generated device, joined by metal 1 at alternate ends
 CHAINS = {"xr_ab": "iref ab_n", "xr_pc": "vdd pc_top", "xr_nc": "nc_bot vss"}
 
-ROW = ["xr_ab", "xmab_r", "xmn_r", "xmsink_p", "xmsink_pc", "xmnc_r", "xr_nc",
-       "xmp_r", "xmsrc_nc", "xmpc_r", "xr_pc"]
+ROW = ["xr_ab", "xmab_r", "xmn_r", "xmsink_p", "xmsink_pc", "xmsink_lp", "xmlp_r", "xmnc_r", "xr_nc",
+       "xmp_r", "xmsrc_nc", "xmsrc_lp", "xmpc_r", "xr_pc"]
 # decoupling arrays: beside the device row, and above the channel
 SIDE_CAPS = ["xc_ab", "xcd_pb"]
 UPPER_CAPS = ["xcd_pc", "xcd_nc", "xcd_nb"]
+# the 20 um pass devices, stacked right of the upper arrays; each is shifted so that
+# the stubs of the upper one pass between the via stacks of the lower one
+UPPER_DEVICES = ["xmpc_lp1", "xmpc_lp2"]
+STACK_SHIFT = 3.0
 
 PORTS = ["vss", "vdd", "iref", "nbias", "ncas", "pbias", "pcas", "ab_n"]
-# tracks from the bottom; the nets of the upper arrays on top, where fewer stubs pass
-TRACKS = ["iref", "ab_n", "pbias", "pc_top", "nc_bot", "vdd", "pcas", "ncas", "vss", "nbias"]
+# tracks from the bottom; the nets of the upper arrays and the pass devices on top, where fewer stubs pass
+TRACKS = ["iref", "ab_n", "pbias", "pc_top", "nc_bot", "vdd", "pcas", "ncas", "vss", "nbias",
+          "pc_raw", "pc_gate", "pc_lp"]
 
 GAP = 1.8
 WELL_GAP = 3.0
@@ -149,17 +155,16 @@ def mos_exits(drawing, device, nets):
     drain, gate, source, body = nets
     stripes = device.stripes
     low, high = stripes[0].bottom, stripes[0].top
-    bar = {source: low + (high - low) * 0.3, drain: low + (high - low) * 0.7}
-    left = device.ring.left + 0.3
-    right = device.ring.right - 0.3
-    exits = [(source, left, bar[source]), (drain, right, bar[drain])]
-    for net, y in bar.items():
-        drawing.box("m2", left - 0.2, y - 0.25, right + 0.2, y + 0.25)
-    for number, stripe in enumerate(stripes):
-        net = source if number % 2 == 0 else drain
-        drawing.via1(stripe.center().x, bar[net])
-    for x, y in ((left, bar[source]), (right, bar[drain])):
-        drawing.via2(x, y)
+    if len(stripes) == 2 and high - low < 2.0:
+        # a single narrow finger has no room for two bars, so each stripe gets its own via stack
+        exits = []
+        for stripe, net in zip(stripes, (source, drain)):
+            x, y = stripe.center().x, stripe.center().y
+            drawing.via1(x, y)
+            drawing.via2(x, y)
+            exits.append((net, x, y))
+    else:
+        exits = bar_exits(drawing, device, source, drain, low, high)
 
     pads = device.pads
     drawing.box("m1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
@@ -171,6 +176,21 @@ def mos_exits(drawing, device, nets):
     drawing.via2(x, y)
     exits.append((gate, x, y))
     exits.append(body_exit(drawing, device, body))
+    return exits
+
+
+def bar_exits(drawing, device, source, drain, low, high):
+    bar = {source: low + (high - low) * 0.3, drain: low + (high - low) * 0.7}
+    left = device.ring.left + 0.3
+    right = device.ring.right - 0.3
+    exits = [(source, left, bar[source]), (drain, right, bar[drain])]
+    for net, y in bar.items():
+        drawing.box("m2", left - 0.2, y - 0.25, right + 0.2, y + 0.25)
+    for number, stripe in enumerate(device.stripes):
+        net = source if number % 2 == 0 else drain
+        drawing.via1(stripe.center().x, bar[net])
+    for x, y in ((left, bar[source]), (right, bar[drain])):
+        drawing.via2(x, y)
     return exits
 
 
@@ -225,7 +245,7 @@ def check_chain(name, members, devices):
 
 def main():
     devices = read_schematic(SCHEMATIC)
-    groups = {name: group(devices, name) for name in ROW + SIDE_CAPS + UPPER_CAPS}
+    groups = {name: group(devices, name) for name in ROW + SIDE_CAPS + UPPER_CAPS + UPPER_DEVICES}
     listed = {member for members in groups.values() for member in members}
     if listed != set(devices):
         raise SystemExit(f"placement and schematic differ: {sorted(listed ^ set(devices))}")
@@ -291,6 +311,13 @@ def main():
         upper[name] = Device(drawing, cells[name], x, upper_y)
         x = upper[name].box.right + CAP_GAP
 
+    # pass devices above the channel, their stubs running down to it
+    y = upper_y
+    for number, name in enumerate(UPPER_DEVICES):
+        device = Device(drawing, cells[name], x + number * STACK_SHIFT, y)
+        exits += mos_exits(drawing, device, devices[groups[name][0]][0])
+        y = device.box.top + GAP
+
     for placed, upward in ((side, True), (upper, False)):
         for name, device in placed.items():
             top_net, bottom_net = devices[groups[name][0]][0]
@@ -303,11 +330,11 @@ def main():
                     low = high = item.center().x
                 drops.append((net, low, high, width, y))
 
-    # stubs from device exits up to their tracks
+    # stubs from device exits to their tracks
     stubs = []
     for net, x, y in exits:
         ty = track_y[net]
-        drawing.box("m3", x - STUB / 2, y - 0.2, x + STUB / 2, ty + 0.2)
+        drawing.box("m3", x - STUB / 2, min(y, ty) - 0.2, x + STUB / 2, max(y, ty) + 0.2)
         drawing.via2(x, ty)
         stubs.append((x, y, ty))
 
@@ -368,7 +395,7 @@ def landing(stubs, placed, track_y, net, low, high, width, y):
                 continue
             for side in (1, -1):
                 left, right = sorted((x + jog + 0.45 * side, x + jog))
-                blocked = any(sy - 0.2 < ty + 0.55 and ty - 0.55 < sty + 0.2 and
+                blocked = any(min(sy, sty) - 0.2 < ty + 0.55 and ty - 0.55 < max(sy, sty) + 0.2 and
                               sx - STUB / 2 - 0.3 < right + 0.25 and left - 0.25 < sx + STUB / 2 + 0.3
                               for sx, sy, sty in stubs)
                 if not blocked:

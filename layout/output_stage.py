@@ -45,6 +45,7 @@ SPACED = {"gn": 1.0}
 LEFT_PORTS = ["fold_a", "fold_b", "vdd", "vss"]
 RIGHT_PORTS = ["pcas", "ncas", "nbias", "ab_n"]
 
+# above the 1.27 um n-well spacing, because the folded cascodes' wells sit on the fold nodes
 GAP = 1.7
 PITCH = 0.9
 TRACK = 0.4

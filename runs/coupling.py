@@ -4,8 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.review import (BUILD, CONFIG, DRAWN, NO_SHIELD, RunFailed, capacitance, cell, drawn,  # noqa: E402
-                            main, parallel, value, variant, write)
+import numpy as np  # noqa: E402
+
+from measure.review import (BUILD, CONFIG, DRAWN, NO_SHIELD, ROOT, RunFailed, capacitance, cell,  # noqa: E402
+                            drawn, main, parallel, value, variant, write)
 
 SOURCE = "simulations of the schematic and of the extracted whole track-and-hold"
 
@@ -35,6 +37,10 @@ ABOVE = """
 BELOW = """
     waypoints = [(column["hold"], plate_bottom - 3.2), (strap_left - 3.2, plate_bottom - 3.2), (strap_left - 3.2, 0.0)]
 """
+
+# input levels of the function bench, by the edge that takes each
+LEVELS = {3: 0.4, 5: 0.65, 7: 0.9, 9: 1.15, 11: 1.4}
+DRAWN_LAYOUT = 'layout = "build/runs/variants/$variant/build/gds/trackhold.gds"'
 
 
 def hold_wire(waypoints):
@@ -71,8 +77,60 @@ def coupling():
              "first channel by a via stack, and is drawn by a patched copy of the top-level layout script "
              "(runs/coupling.py, HOLD_WIRE). The error is the worst of the five levels of the function bench; "
              "x to hold is Magic's C-only extraction of each layout."]
+    rows += [""] + reset_switch()
     write("coupling", rows, SOURCE)
 
 
+def without(netlist, first, second, target):
+    # the flat extracted netlist with every capacitor between the two nets left out
+    kept = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c") and sorted(words[1:3]) == sorted((first, second)):
+            continue
+        kept.append(line)
+    target.write_text("\n".join(kept) + "\n")
+
+
+def reset_switch():
+    # the whole as drawn, then its own extraction with the capacitance from out to x taken out
+    tag = "reset_drawn"
+    define = drawn(tag, [])
+    [as_drawn] = parallel([(DRAWN, "function", "tt", tag, None, define)], 1)
+    netlist = BUILD / "out" / f"{tag}.function.tt" / "netlists" / "trackhold.spice"
+    if not netlist.exists():
+        raise RunFailed(f"the whole as drawn left no extracted netlist: {as_drawn}")
+    folder = BUILD / "variants" / "reset_uncoupled"
+    folder.mkdir(parents=True, exist_ok=True)
+    uncoupled_netlist = folder / "trackhold.spice"
+    without(netlist, "out", "x", uncoupled_netlist)
+    config = (ROOT / DRAWN).read_text()
+    if config.count(DRAWN_LAYOUT) != 1:
+        raise RunFailed(f"{DRAWN} does not name the drawn whole once")
+    config = config.replace(DRAWN_LAYOUT, f'{DRAWN_LAYOUT}\nextracted = "{uncoupled_netlist.relative_to(ROOT)}"')
+    path = BUILD / "variants" / "reset_uncoupled.toml"
+    path.write_text(config)
+    [uncoupled] = parallel([(str(path.relative_to(ROOT)), "function", "tt", "reset_uncoupled", None, define)], 1)
+
+    rows = ["| netlist | out to x (fF) | " + " | ".join(f"{level:.2f} V" for level in LEVELS.values()) +
+            " | slope (mV/V) |", "|---|---|" + "---|" * len(LEVELS) + "---|"]
+    for label, values, source in (("extracted whole, tt, as drawn", as_drawn, netlist),
+                                  ("extracted whole, tt, out to x removed", uncoupled, uncoupled_netlist)):
+        errors = [value(values, f"edge_{edge}_error_mv") for edge in LEVELS]
+        fitted = [error for error in errors if isinstance(error, float)]
+        slope = np.polyfit(list(LEVELS.values()), fitted, 1)[0] if len(fitted) == len(LEVELS) else None
+        rows.append(f"| {label} | {cell(capacitance(source, 'out', 'x'), '{:.3f}')} | " +
+                    " | ".join(cell(error, "{:.3f}") for error in errors) + f" | {cell(slope, '{:.3f}')} |")
+    rows += ["", "The reset switch joins out and x. At the end of track it holds out at x, so a capacitance from "
+             "out to x carries no charge. In hold it sits beside Cs in the feedback path and scales the held output "
+             "by Cs / (Cs + C), which gives a slope of about -0.48 mV/V for each fF on the 2.1 pF Cs. The level "
+             "columns are the held output minus the input (mV) at edges 3, 5, 7, 9 and 11 of the function bench, "
+             "and the slope is their least-squares fit against the input. The second row is the same extraction "
+             "with the capacitors between out and x deleted, passed to signoff as the cell's own extracted "
+             "netlist. Most of what is left as drawn lies between the stripes of the switch's two fingers, which "
+             "the kit's generator draws, with x on the middle one."]
+    return rows
+
+
 if __name__ == "__main__":
-    main("function error against coupling from x to the hold wire", coupling)
+    main("function error against coupling onto x from the hold wire and from out", coupling)

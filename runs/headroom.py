@@ -15,12 +15,16 @@ MARGIN = 0.050
 # the minimum-current comparator of the output pfet rests in triode or off by design
 COMPARATOR = {"xout.xmps", "xout.xmmin", "xout.xminvp", "xout.xminvn", "xout.xmx"}
 
+# the pass pair of the pcas low-pass carries no dc current and rests at vds = 0 by design
+PASS = {"xbias.xmpc_lp1", "xbias.xmpc_lp2"}
+
 # design currents in uA, the tolerance of each, and the devices that carry them
 BRANCHES = [
     ("tail", 70, 0.10, ["xin.xmtail"]),
     ("folding sources", 80, 0.10, ["xin.xmf1", "xin.xmf2"]),
     ("summing branches", 45, 0.10, ["xout.xmc1", "xout.xmc2"]),
-    ("bias branches", 10, 0.10, ["xbias.xmsink_p", "xbias.xmsink_pc", "xbias.xmsrc_nc", "xbias.xmn_r"]),
+    ("bias branches", 10, 0.10, ["xbias.xmsink_p", "xbias.xmsink_pc", "xbias.xmsink_lp", "xbias.xmsrc_lp",
+                                 "xbias.xmsrc_nc", "xbias.xmn_r"]),
     ("output quiescent", 140, 0.30, ["xout.xmn"]),
 ]
 
@@ -83,6 +87,8 @@ def report(corner, devices, values):
         margin = vds - vdsat
         if name in COMPARATOR:
             verdict = "comparator"
+        elif name in PASS:
+            verdict = "pass pair"
         elif margin >= MARGIN:
             verdict = "ok"
         else:
@@ -108,7 +114,8 @@ def main():
     devices = transistors()
     write_deck(devices)
     text = ["Written by runs/headroom.py (make run-headroom) from operating points of the op-amp schematic",
-            "as a follower at 0.9 V with a 2 pF load. The comparator devices rest in triode or off by design.",
+            "as a follower at 0.9 V with a 2 pF load. The comparator devices rest in triode or off by design,",
+            "and the pass pair of the pcas low-pass carries no current.",
             "",
             "| device | id (uA) | vds (mV) | vdsat (mV) | margin (mV) | verdict |",
             "|---|---|---|---|---|---|"]

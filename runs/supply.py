@@ -16,6 +16,18 @@ SOURCE = "simulations with every leaf extracted from its layout, and of the sche
 
 PSRR = ["psrr_10k_db", "psrr_100k_db", "psrr_1meg_db", "psrr_10meg_db"]
 
+# the cells before the pcas low-pass: pcas straight from its diode and decoupled to vdd, cascode wells on vdd
+EARLIER = [
+    ("bias_network.spice", r"^xcd_pc([1-4]) pcas vss ", r"xcd_pc\1 vdd pcas "),
+    ("bias_network.spice", r"^xmpc_r pc_raw pc_raw pc_top pc_top ", "xmpc_r pcas pcas pc_top vdd "),
+    ("bias_network.spice", r"^xmsink_pc pc_raw ", "xmsink_pc pcas "),
+    ("bias_network.spice", r"^x(msink_lp|msrc_lp|mlp_r|mpc_lp1|mpc_lp2) .*\n", ""),
+    ("output_stage.spice", r"^xmc1 ba pcas fold_a fold_a ", "xmc1 ba pcas fold_a vdd "),
+    ("output_stage.spice", r"^xmc2 gp pcas fold_b fold_b ", "xmc2 gp pcas fold_b vdd "),
+]
+# the pass devices of the low-pass attempts
+PASS = "sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+
 
 def quiet_output_stage(tag, corner):
     # the deck's own breakdown at out = 0.9 V: rejection with the output stage's supply branch kept quiet
@@ -54,13 +66,54 @@ def supply():
                  f"| from the rejection in hold, {at:.2f} dB at 312.5 kHz, times 2 sin(pi f {delay * 1e9:.0f} ns) | "
                  f"{predicted * 1e6:.2f} | |", ""]
 
-    # attempts on the path from vdd to out, each against the same schematic
+    # attempts on the path from vdd to out, each made on the cells before the pcas low-pass
     variants = {
         "as drawn": [],
-        "no C_NM (the coupling path, not a design option)": [("input_stage.spice", r"^xcnm[12] .*\n", "")],
-        "1 pF from gp to vdd": [("output_stage.spice", r"^(xcm2d .*)$",
-                                 r"\1\nxcgp_supply vdd gp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35")],
-        "pcas decoupled to vss": [("bias_network.spice", r"^xcd_pc([1-4]) vdd pcas ", r"xcd_pc\1 pcas vss ")],
+        "before the pcas low-pass": EARLIER,
+        "no C_NM (the coupling path, not a design option)": EARLIER + [("input_stage.spice", r"^xcnm[12] .*\n", "")],
+        "1 pF from gp to vdd": EARLIER + [("output_stage.spice", r"^(xcm2d .*)$",
+                                           r"\1\nxcgp_supply vdd gp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35")],
+        "pcas decoupled to vss": EARLIER + [("bias_network.spice", r"^xcd_pc([1-4]) vdd pcas ", r"xcd_pc\1 pcas vss ")],
+        "fold nodes referenced to vss (pc_top from a pfet source into poly to vss)": EARLIER + [
+            ("bias_network.spice",
+             r"^xr_pc1 vdd pc_mid vss sky130_fd_pr__res_high_po_0p35 l=12.75\n"
+             r"xr_pc2 pc_mid pc_top vss sky130_fd_pr__res_high_po_0p35 l=12.75",
+             r"xmsrc_pc pc_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20.4 l=1 ad=5.92 as=5.92 pd=41.38 ps=41.38\n"
+             r"xr_pc1 pc_top pc_mid vss sky130_fd_pr__res_high_po_0p35 l=60\n"
+             r"xr_pc2 pc_mid vss vss sky130_fd_pr__res_high_po_0p35 l=60"),
+            ("output_stage.spice", r"^xmc1 ba pcas fold_a vdd ", "xmc1 ba pcas fold_a fold_a "),
+            ("output_stage.spice", r"^xmc2 gp pcas fold_b vdd ", "xmc2 gp pcas fold_b fold_b "),
+            ("bias_network.spice", r"^xmpc_r pcas pcas pc_top vdd ", "xmpc_r pcas pcas pc_top pc_top "),
+        ],
+        "pcas low-passed through a replica-biased nfet pair, cascode wells on their sources (as drawn since)":
+            EARLIER + [
+            ("bias_network.spice", r"^xcd_pc([1-4]) vdd pcas ", r"xcd_pc\1 pcas vss "),
+            ("bias_network.spice", r"^xmpc_r pcas pcas pc_top vdd ", "xmpc_r pc_raw pc_raw pc_top pc_top "),
+            ("bias_network.spice", r"^xmsink_pc pcas (.*)$",
+             r"xmsink_pc pc_raw \1\n"
+             r"xmsink_lp pc_raw nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58\n"
+             r"xmsrc_lp pc_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98\n"
+             r"xmlp_r pc_gate pc_gate pc_raw vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58\n"
+             rf"xmpc_lp1 pcas pc_gate pc_lp vss {PASS}\n"
+             rf"xmpc_lp2 pc_lp pc_gate pc_raw vss {PASS}"),
+            ("output_stage.spice", r"^xmc1 ba pcas fold_a vdd ", "xmc1 ba pcas fold_a fold_a "),
+            ("output_stage.spice", r"^xmc2 gp pcas fold_b vdd ", "xmc2 gp pcas fold_b fold_b "),
+        ],
+        "inp gate isolated with a copy of Cs, so C_NM injects in common mode": EARLIER + [
+            ("input_stage.spice", r"^xm2 d2 inp tail ", "xm2 d2 g2 tail "),
+            ("input_stage.spice", r"^xcnm2 inp d1 ", "xcnm2 g2 d1 "),
+            ("input_stage.spice", r"^(xcnm2 .*)$",
+             r"\1\n"
+             r"xmsrc_cm cm_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98\n"
+             r"xmcm_r cm_gate cm_gate inp vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58\n"
+             r"xmsink_cm inp nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58\n"
+             rf"xmcm_lp1 g2 cm_gate cm_lp vss {PASS}\n"
+             rf"xmcm_lp2 cm_lp cm_gate inp vss {PASS}\n"
+             r"xcg2a g2 vss sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73\n"
+             r"xcg2b g2 vss sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73\n"
+             r"xcg2c g2 vss sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73\n"
+             r"xcg2d g2 vss sky130_fd_pr__cap_mim_m3_1 w=15.73 l=15.73"),
+        ],
     }
     jobs = [("supply", "ss_hot"), ("noise", "ss_hot"), ("loop_hold", "ss_hot"), ("loop_track", "ss_hot"),
             ("loop_hold", "ff_cold"), ("loop_track", "ff_cold")]
@@ -80,7 +133,8 @@ def supply():
                     f"{cell(value(found[('loop_hold', 'ff_cold')], 'pm_deg'), '{:.1f}')} | "
                     f"{cell(value(found[('loop_track', 'ss_hot')], 'pm_deg'), '{:.1f}')} / "
                     f"{cell(value(found[('loop_track', 'ff_cold')], 'pm_deg'), '{:.1f}')} |")
-    rows += ["", "Attempts at ss_hot unless named, on the schematic without wiring."]
+    rows += ["", "Attempts at ss_hot unless named, on the schematic without wiring. Every row after the first is made "
+             "on the cells before the pcas low-pass, so the low-pass row repeats the cells as drawn."]
     write("supply", rows, SOURCE)
 
 
