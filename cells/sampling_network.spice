@@ -16,19 +16,15 @@ xcdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 * flip switch
 xflip out bottom flip_hold vdd vss bootstrap_switch $ same cell as the input switch, 148 ohm at ss_hot
 
-* flip phase, hold delayed by four thick stages
+* flip phase, hold through two thick stages
 * the flip switch opens only after the reset switch has closed, so x joins out while the flip
 * switch still holds the capacitor bottom at out.
-xflip_delayn1 flip_delay1 hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflip_delayp1 flip_delay1 hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xflip_delayn2 flip_delay2 flip_delay1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflip_delayp2 flip_delay2 flip_delay1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xflip_delayn3 flip_hold flip_delay2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xflip_delayp3 flip_hold flip_delay2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xflip_delayn flip_hold hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xflip_delayp flip_hold hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * reset switch
 * the gate is driven to vdd and then boosted by the capacitor bottom's lift to the lower of
-* 0.22 vdd and out less an lvt threshold, about 1.15 vdd in track. a held output low in the range
+* 0.24 vdd and out less an lvt threshold, about 1.15 vdd in track. a held output low in the range
 * or at vss gets no boost, so the gate never rises more than vdd above out or x.
 xreset out reset_gate x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=0.725 pd=6.16 ps=0.58 $ two fingers, x on the shared middle diffusion for half the junction leakage
 
@@ -45,54 +41,55 @@ xreset out reset_gate x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=0.725 
 * refill the top, so no junction of the n-wells on reset_top is forward-biased.
 
 * phase latch, set by hold and cleared by track_early or idle
-xlatch_holdn hold_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_holdp hold_b hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xlatch_setn1 latch track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_setn2 latch idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_setn3 latch latch_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_setp1 latch_up1 track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xlatch_setp2 latch_up2 idle latch_up1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xlatch_setp3 latch latch_b latch_up2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xlatch_resetn1 latch_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_resetn2 latch_b latch vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_resetp1 latch_b_up hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xlatch_resetp2 latch_b latch latch_b_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xlatch_holdn hold_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatch_holdp hold_b hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlatch_setn1 latch track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_setn2 latch idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_setn3 latch latch_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_setp1 latch_up1 track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatch_setp2 latch_up2 idle latch_up1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatch_setp3 latch latch_b latch_up2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatch_resetn1 latch_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_resetn2 latch_b latch vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_resetp1 latch_b_up hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_resetp2 latch_b latch latch_b_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset_b low from the fall of hold to the fall of track_early
-xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_armn reset_b latch reset_arm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_armholdn reset_arm hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_invertn reset_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_armn reset_b latch reset_arm vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreset_armholdn reset_arm hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcreset_arm reset_arm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the stack node when hold_b falls
-xreset_invertp reset_b_up track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xreset_armp reset_b latch reset_b_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xreset_armholdp reset_b hold_b reset_b_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xreset_closen reset_c reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_closep reset_c reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xreset_buffern reset_d reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xreset_bufferp reset_d reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xreset_invertp reset_b_up track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xreset_armp reset_b latch reset_b_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xreset_armholdp reset_b hold_b reset_b_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xreset_closen reset_c reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_closep reset_c reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreset_buffern reset_d reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_bufferp reset_d reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ wide: reset_d must be up before track_early rises at ss_cold
+xcreset_d reset_d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds reset_d inside the rails when reset_b falls
 xreset_lagn reset_e reset_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_lagp reset_e reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * gate driven to vdd from the fall of reset_b until track_early rises, when the boost device
 * closes, and throughout the power-on state. reset_e ends the drive where track_early rises
 * without a hold before it.
-xreset_earlyn early_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_earlyp early_b track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xreset_pulsepc reset_pulse_up idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xreset_pulsepa reset_pulse reset_c reset_pulse_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xreset_pulsepb reset_pulse_mid reset_e reset_pulse_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xreset_pulsepd reset_pulse early_b reset_pulse_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xreset_pulsena reset_pulse reset_c reset_pulse_down vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xreset_pulsenb reset_pulse_down reset_e vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xreset_pulsend reset_pulse_down early_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xreset_earlyn early_b track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_earlyp early_b track_early vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_pulsepc reset_pulse_up idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreset_pulsepa reset_pulse reset_c reset_pulse_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_pulsepb reset_pulse_mid reset_e reset_pulse_up vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset_pulsepd reset_pulse early_b reset_pulse_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset_pulsena reset_pulse reset_c reset_pulse_down vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_pulsenb reset_pulse_down reset_e vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_pulsend reset_pulse_down early_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xreset_pulsenc reset_pulse idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-on state
 * with hold and track_early both low for much longer than a phase gap (a supply ramp, or a
 * controller that has stopped) idle rises, the gate is driven to vdd without a boost and the
-* reset switch holds out at x, so out never follows vdd to a rail. idle_wait charges in about
-* 0.3 us and every hold or track_early empties it, so the 8 ns gaps of normal running never reach it.
-xidle_charge idle_wait vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switch holds out at x, so out never follows vdd to a rail. every hold or track_early
+* empties idle_wait, so the 8 ns gaps of normal running never reach it.
+xidle_charge idle_wait vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough that idle rises before a 5 us ramp ends at ss_cold, where the thick pfet starts near 1.2 V
 xidle_hold idle_wait hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidle_early idle_wait track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcidle idle_wait vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -106,11 +103,11 @@ xreset_holdn reset_hold reset_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 
 xreset_holdp reset_hold reset_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=3.58 ps=3.58
 xcreset_hold reset_hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* level for the capacitor bottom, 0.22 vdd
+* level for the capacitor bottom, 0.24 vdd
 * the bottom draws about 0.5 pC at each lift. taken from vdd, that charge never reaches vcm,
 * the op-amp's reference, which would still be recovering at the sampling instant.
-xreference_up vdd reset_reference vss sky130_fd_pr__res_high_po w=0.35 l=82.7 $ 78k over 22k, 18 uA
-xreference_down reset_reference vss vss sky130_fd_pr__res_high_po w=0.35 l=23.3
+xreference_up vdd reset_reference vss sky130_fd_pr__res_high_po w=0.35 l=80.6 $ 76k over 24k, 18 uA
+xreference_down reset_reference vss vss sky130_fd_pr__res_high_po w=0.35 l=25.4
 xcreference1 reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF with its pair, the lift sags it by about 0.2 V
 xcreference2 reset_reference vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -121,7 +118,7 @@ xcreset_boost2 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcreset_lift reset_bottom vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ holds the pair down when the boost device opens and its channel charge lifts the top
 xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ takes the gate's share of that charge
 xreset_charge reset_top reset_d vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xreset_bleed reset_top reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA, so the top rests some 60 mV under vdd through reset_charge
+xreset_bleed reset_top reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ some uA, so the top rests about 0.1 V under vdd through reset_charge and the gate drive's kick keeps the capacitor under 1.9 V; off with reset_b, before reset_charge opens, so it never drains the top alone
 xreset_bottom reset_bottom reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the bottom through the charge sharing
 xreset_clamp reset_bottom reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops the top back to its precharge once the gate is down
 xreset_limit reset_reference out reset_limited vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -130,9 +127,11 @@ xreset_boost reset_gate reset_boost_gate reset_top reset_top sky130_fd_pr__pfet_
 xreset_boostup reset_boost_gate reset_gate reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follows the gate, so no phase edge reaches the top
 xreset_boostkeep reset_boost_gate reset_d reset_top reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the boost device open while reset_drive lifts the gate
 xreset_boostcas reset_boost_gate vdd reset_boost_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps the edge of reset_d off the top
-xreset_boostdn reset_boost_stack reset_d reset_boost_arm vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_boostup
+xreset_boostdn reset_boost_stack reset_d reset_boost_arm vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overrides reset_boostup; on reset_d, so reset_charge is off before the boost device closes
 xreset_boostarm reset_boost_arm track_early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xreset_boostoff reset_boost_gate track_early vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreset_boostoff reset_boost_off track_early vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ opens the boost device at the fall of track_early, with charge from vdd
+xreset_boostend reset_boost_gate reset_e reset_boost_off reset_top sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lets reset_boostkeep hold the boost gate at the top once reset_e rises
+xreset_booststart reset_boost_gate reset_b reset_boost_off reset_top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the boost gate at vdd from the fall of reset_b, while the drive lifts the switch gate and reset_e is still high
 
 * reset gate drive
 * the n-well of reset_drive sits on reset_top, above the boosted gate.

@@ -76,8 +76,9 @@ ss and -40 C leaves ``xmab`` 16 mV above saturation. At L = 0.16 um the
 remaining room at ff, 1.7 V and 105 C is shared by the folding source and the
 folded cascode, which is why the cascode is 96 um wide (low saturation
 voltage) and the pcas drop is 25.5 um of poly. There the right folded cascode
-keeps 55 mV and its folding source 53 mV above saturation with the output at
-0.9 V.
+keeps 54 mV and its folding source 56 mV above saturation with the output at
+0.9 V, now that pcas comes through its low-pass and the cascodes' wells sit
+on their sources.
 
 The headroom run (``make run-headroom``, results in ``runs/headroom.md``)
 checks every op-amp device at the four corners and at ff, 1.7 V, 105 C. All

@@ -69,17 +69,20 @@ vin          input      0.4 to 1.4 V        signal, charges Cs during track
 vcm          input      0.9 V               common mode, 4 pF decoupling inside
 iref         input      10 uA into the pin  bias reference
 track        input      0 to vdd            closes the input switch
-track_early  input      0 to vdd            closes the reset switch
-hold         input      0 to vdd            closes the flip switch
+track_early  input      0 to vdd            its fall opens the reset switch
+hold         input      0 to vdd            closes the flip switch; its fall
+                                            closes the reset switch
 out          output     0.4 to 1.4 V        held value in hold, vcm in track
 vdd          supply     1.7 to 1.9 V        supply
 vss          supply     0 V                 ground and substrate
 ===========  =========  ==================  ====================================
 
 The ports follow the order of the ``trackhold`` subcircuit, and the phases are
-active high. The iref pin sits two nfet gate-source drops above vss (near
-1.36 V at tt in the headroom run, schematic), and out is loaded by the ADC's 2 pF
-sampling capacitor.
+active high. vin's absolute maximum range is vss to vdd, held or tracked (see
+Switch stress); only 0.4 to 1.4 V is converted to the rows' accuracy. The
+iref pin sits two nfet gate-source drops above vss (near 1.36 V at tt in the
+headroom run, schematic), and out is loaded by the ADC's 2 pF sampling
+capacitor.
 
 Operating conditions
 --------------------
@@ -112,13 +115,16 @@ Timing
 The period is 500 ns. Times below are measured from the rising edge of hold
 (the hold edge) to the start of each 0.3 ns edge.
 
-===========  ========  ========  ====================================
-Phase        Rises at  Falls at  Switch closed while high
-===========  ========  ========  ====================================
-hold         0 ns      245 ns    flip switch, bottom to out
-track        250 ns    495 ns    input switch, vin to bottom
-track_early  250 ns    492 ns    reset switch, x to out
-===========  ========  ========  ====================================
+===========  ========  ========  ==========================================
+Phase        Rises at  Falls at  Switch
+===========  ========  ========  ==========================================
+hold         0 ns      245 ns    flip switch (bottom to out) closed while
+                                 hold, delayed by two gates, is high
+track        250 ns    495 ns    input switch (vin to bottom) closed while
+                                 high
+track_early  250 ns    492 ns    reset switch (x to out) closed from the
+                                 fall of hold to the fall of track_early
+===========  ========  ========  ==========================================
 
 ::
 
@@ -130,57 +136,125 @@ track_early  250 ns    492 ns    reset switch, x to out
   track        ________________________________|                      |_______
                                                 __________________
   track_early  ________________________________|                  |___________
+                                            ______________________
+  reset switch ____________________________|                      |___________
                                        ^                          ^
                                     read                        sample
 
 The sampling instant is the fall of track_early, 8 ns before the next hold
 edge, where the reset switch opens and fixes the charge on x. The reset switch
-opens 1.0 to 1.7 ns after track_early falls and the input switch 5.4 to
-7.5 ns after it, 0.4 to 2.5 ns before the hold edge, and the flip switch
-closes 2.1 to 3.9 ns after the hold edge (stress bench, leaves extracted,
-over the four corners). The 5 ns gaps between hold and track keep the flip
-and input switches from conducting together, and they must also contain the
-turn-off delay of the bootstrap switches at ss_cold.
+is set closed by a latch at the fall of hold, while the flip switch, driven by
+hold through two more gates, still holds the capacitor bottom at out, so x,
+out and the bottom are joined before anything floats; the input switch then
+closes at the rise of track. Over the four corners (stress bench, leaves
+extracted, a switch counted closed while its gate is 0.5 V above the lower
+of its two terminals):
 
-At the rise of track_early the reset gate is first driven to vdd, so the
-switch conducts within about 2 ns while the input switch moves the bottom
-plate to the new input, and is then boosted. The boost takes the gate to
-about vdd plus a fifth of vdd (2.0 V at ss, 2.2 V at ff and 1.9 V), which
-keeps it within 1.9 V of out when it closes onto a held output at the bottom
-of the range.
+=====================================  ===============
+Event                                  Delay
+=====================================  ===============
+reset switch closes after hold falls   2.0 to 4.4 ns
+flip switch opens after hold falls     2.5 to 6.7 ns
+input switch closes after track rises  1.9 to 3.7 ns
+reset switch opens after track_early   1.7 to 3.1 ns
+falls
+input switch opens after track_early   4.5 to 7.6 ns
+falls
+flip switch closes after hold rises    3.0 to 6.1 ns
+=====================================  ===============
+
+The 5 ns gaps between hold and track keep the flip and input switches from
+conducting together, and they must also contain the turn-off delay of the
+bootstrap switches at ss_cold. A controller that keeps track_early high
+without a hold before it (the first period) gets the reset switch closed at
+the rise of track_early.
+
+While the reset switch is closed its gate is first driven to vdd, and at the
+rise of track_early it is boosted from a 1 pF capacitor whose bottom is lifted
+to the lower of 0.24 vdd and out less an lvt threshold, so a held output low
+in the range or at a rail gets no boost. The boost device is turned off at the
+fall of track_early, a gate delay before the gate is pulled down. The reset
+switch conducts within 1000 ohm at vcm at every corner (914 ohm at ss_cold,
+reset_resistance row of signoff/sampling_network.toml, extracted).
+
+Power-on state
+~~~~~~~~~~~~~~
+
+While vdd ramps with every phase low, or whenever hold and track_early both
+stay low for far longer than the 8 ns gaps of normal running, an idle detector holds the reset switch's gate at vdd without boost,
+keeps its pull-down off and clears the phase latch, so out is held near x and
+the op-amp near unity gain; the first hold and track edges end the state
+without a command from the controller. The powerup bench (5 us ramp, then
+three periods) judges the switches through it.
 
 Switch stress
 -------------
 
-In steady state and in every transient, at every corner and at ff, 1.9 V,
-105 C, no pair of terminals of a thin-oxide device (nfet_01v8, pfet_01v8) of
-the three switches reaches 1.9 V: gate to source, gate to drain, drain to
-source, gate to bulk while the channel is not inverted (the gate less than
-0.5 V beyond the nearer end of the channel), and the plates of each boost
-capacitor. A node that swings rail to rail overshoots at every edge, and at
-1.9 V any overshoot passes that limit, so every device whose terminals meet
-a logic node is thick oxide (nfet_g5v0d10v5, pfet_g5v0d10v5, named by the
-kit for 5 V). Only the main switches, the followers that lift the boost
-capacitor bottoms and the boost capacitors themselves stay thin or MIM, and
-each boost capacitor is bled to a few tens of millivolts under vdd, so that
-the edges that reach it cannot lift it past the supply. The stress bench
-prints the figures to 0.1 mV.
+In steady state and in every transient, at every corner, no pair of terminals
+of a thin-oxide device (nfet_01v8, nfet_01v8_lvt, pfet_01v8) of the three
+switches reaches 1.9 V: gate to source, gate to drain, drain to source, the
+plates of each boost capacitor, and gate to bulk on the accumulation side
+(bulk above gate for an nfet, gate above bulk for a pfet). With the gate on
+the channel side of the bulk the surface is either inverted, and the oxide
+holds the gate-to-channel voltage that the gate-source and gate-drain pairs
+already judge, or depleted, and the depletion layer takes part of it; the rule
+has no threshold on which a figure can sit. A node that swings rail to rail
+overshoots at every edge, and at 1.9 V any overshoot passes that limit, so
+every device whose terminals meet a logic node is thick oxide
+(nfet_g5v0d10v5, pfet_g5v0d10v5, named by the kit for 5 V). Only the main
+switches, the followers that lift the boost capacitor bottoms, the reset
+boost's limiter and the boost capacitors themselves stay thin or MIM, and each
+boost capacitor is bled under vdd, so that the edges that reach it cannot lift
+it past the supply.
 
-===================================  ==========  ===========  ========
-Figure (stress bench)                Limit       Worst        Corner
-===================================  ==========  ===========  ========
-thin oxide, input and flip switches  at most     1.890 V      ss_hot
-                                     1.9 V
-thin oxide, reset switch             at most     1.861 V      ff_cold
-                                     1.9 V
-thick oxide, every switch            at most     3.00 V       ff_cold
-                                     5.0 V
-===================================  ==========  ===========  ========
+No source, drain or n-well junction of those devices and their drivers is
+forward-biased by more than 0.3 V (a pfet's bulk is its n-well, wherever that
+well is tied, and the well also meets the substrate). The stress bench holds
+0.4 V and 1.4 V and tracks both; the stress_rails bench holds and tracks vss
+and vdd; the powerup bench ramps vdd over 5 us with every phase low and runs
+three periods after it. Each prints its figures to 0.1 mV.
 
-*Leaves extracted, sign-off run of signoff/rietrackhold.toml. At ff, 1.9 V,
-105 C the stress run (runs/stress.md, leaves extracted) gives 1.890 V for the
-input and flip switches, 1.870 V for the reset switch and 3.00 V for the thick
-oxide.*
+=====================================  ==========  ===========  ========
+Figure                                 Limit       Worst        Corner
+=====================================  ==========  ===========  ========
+thin oxide, 0.4 to 1.4 V (stress)      at most     1.885 V      ff_cold
+                                       1.9 V
+reset switch, 0.4 to 1.4 V (stress)    at most     1.799 V      ff_cold
+                                       1.9 V
+thick oxide, 0.4 to 1.4 V (stress)     at most     3.04 V       ff_cold
+                                       5.0 V
+junctions, 0.4 to 1.4 V (stress)       at most     0.275 V      ss_cold
+                                       0.3 V
+thin oxide, inputs at the rails        at most     2.099 V *    ff_cold
+(stress_rails)                         1.9 V
+thick oxide, inputs at the rails       at most     3.52 V       ff_cold
+                                       5.0 V
+junctions, inputs at the rails         at most     0.278 V      ff_cold
+                                       0.3 V
+thin oxide, supply ramp (powerup)      at most     1.885 V      ff_cold
+                                       1.9 V
+thick oxide, supply ramp               at most     3.13 V       ss_cold
+                                       5.0 V
+junctions, supply ramp                 at most     1.016 V *    ss_cold
+                                       0.3 V
+=====================================  ==========  ===========  ========
+
+*Leaves extracted, sign-off run of signoff/rietrackhold.toml; the attempts on
+the misses are recorded in runs/junction.md.*
+
+Rows marked * are missed and stand in signoff/pending. With an input at a
+rail the bootstrap switches close onto a rail-to-rail step: the flip switch
+takes 2.099 V from gate to drain at ff_cold and the input switch 1.916 V from
+drain to source at tt, 1.84 V or less at the ss corners. Through the supply
+ramp the charge devices' p+ sources on vdd forward-bias their n-wells on the
+boost capacitor tops by 0.70 to 1.02 V while vdd is under the thick pfets'
+threshold and the tops charge through those junctions at about 1 uA; after
+the ramp, from 4.9 us on, every junction is within 0.273 V (runs/junction.md).
+
+The input's absolute maximum range is vss to vdd, held or tracked: the
+stress_rails bench shows no junction forward-biased past 0.3 V and thick
+oxide within its rating there, with the thin-oxide excess above. Out of the
+0.4 to 1.4 V range the held value is not converted to its accuracy.
 
 The ADC reads the held value 240 ns after the hold edge (the read instant),
 5 ns before hold falls. The settling row is judged earlier, at 180 ns. SFDR at
@@ -197,17 +271,17 @@ Routing over the block
 
 Node x (the top plate of Cs, the x track and channel and the pair gates)
 sets the held value: each femtofarad from x to a phase moves the held output
-by about 0.63 mV (coupling run, schematic). The block draws its own metal 5
+by about 0.55 mV (coupling run, schematic). The block draws its own metal 5
 plate on vss over Cs, the x track and channel, and the input pair with its
 C_NM, and a strap from it over the reset switch drain to the vss rail. In the
-block's coordinates the plate covers x = 822.4 to 934.3 um and y = 66.5 to
-87.8 um, and reaches down to y = 55.6 um from x = 901.0 um. The strap runs
-from x = 896.6 to 901.0 um down to y = 1 um.
+block's coordinates the plate covers x = 961.3 to 1073.3 um and y = 84.5 to
+105.8 um, and reaches down to y = 73.6 um from x = 1040.0 um. The strap runs
+from x = 1035.5 to 1040.0 um down to y = 1 um.
 
 Chip-level wiring must keep to these rules:
 
 - Metal 1 to metal 4 belong to the block over its whole outline
-  (1279.0 x 145.0 um), and no chip-level wire may cross it on them.
+  (1438.9 x 165.4 um), and no chip-level wire may cross it on them.
 - Metal 5 over the plate and its strap belongs to the block. A chip-level
   metal 5 wire keeps the kit's metal 5 spacing of 1.6 um from both, and
   nothing but vss may be joined to them.
@@ -265,32 +339,37 @@ are listed in signoff/pending: the slew rate of 10 V/us, the wiring budgets
 of the drawn layout, the model's second harmonic at 968.75 kHz, the model's
 poles and zero, which come from a fit to the ac response because ngspice's
 .pz gives no usable roots here, the double count of MIM capacitance in the
-sign-off's extraction, and three items of the review of the drawn IP (the
+sign-off's extraction, three items of the review of the drawn IP (the
 reference pin and power-down, the identification of the model's terms and
-the iref range).
+the iref range), the supply rejection at 1 MHz, the thin-oxide stress of the
+bootstrap switches with inputs at the rails and the junctions through the
+supply ramp.
 
 Supply rejection
 ----------------
 
-Ripple on vdd reaches out in hold mainly as charge coupled onto x. pcas is
-referred to vdd, so the fold nodes and the pair drains follow the supply, and
-C_NM and the pair's gate-drain capacitance couple that ripple onto x. The
-rejection is therefore flat at about 24 dB up to a few hundred kHz and then
-falls with the loop. A held sample carries the change of that ripple between
-the sampling instant and the read instant, 248 ns later.
+Ripple on vdd reaches out in hold mainly as charge coupled onto x through
+C_NM and the pair's gate-drain capacitance from the pair drains and the fold
+nodes. pcas is taken from its replica diode through a low-pass of two
+0.5/20 um nfets into 4 pF to vss, and the folded cascodes' n-wells sit on
+their sources, so the fold nodes follow vdd only below the low-pass corner
+(the 10 kHz column) and above a few hundred kHz, where the loop gain falls. A
+held sample carries the change of that ripple between the sampling instant
+and the read instant, 248 ns later.
 
 =======  ==========  ===========  =========  ==========
 Corner   10 kHz      100 kHz      1 MHz      10 MHz
 =======  ==========  ===========  =========  ==========
-tt       23.9 dB     23.9 dB      21.0 dB    5.3 dB
-ss_hot   24.1 dB     24.0 dB      20.0 dB    4.2 dB
-ff_cold  23.7 dB     23.6 dB      21.5 dB    6.5 dB
-ss_cold  24.3 dB     24.3 dB      21.5 dB    5.5 dB
+tt       35.2 dB     41.2 dB      24.5 dB    5.9 dB
+ss_hot   38.9 dB     40.5 dB      22.6 dB    4.7 dB
+ff_cold  31.4 dB     40.9 dB      26.0 dB    7.1 dB
+ss_cold  34.5 dB     41.8 dB      25.0 dB    6.1 dB
 =======  ==========  ===========  =========  ==========
 
 *Output-referred supply rejection in hold, worst of out at 0.4, 0.9 and
-1.4 V (supply bench, leaves extracted, sign-off run of
-signoff/rietrackhold.toml).*
+1.4 V (supply bench, leaves extracted; runs/supply.md). The
+supply_rejection row holds the 100 kHz column to at least 37 dB; the aim of
+34 dB at 1 MHz is not met and stands in signoff/pending.*
 
 .. image:: supply.png
    :alt: supply rejection in hold against frequency at the four corners
@@ -524,8 +603,8 @@ toward vdd. At L = 0.15 um the gate reached 1.44 V with the output at 0.4 V,
 the right folded cascode left saturation and the hold loop gain fell to 39 dB.
 At L = 0.17 um ``xmab`` kept only 16 mV above saturation at ss and -40 C, so
 the output pfet is 0.16 um long. With 96/0.5 um folded cascodes and 91/1 um
-folding sources the headroom run at this crossing keeps 53 mV (folding
-source), 55 mV (folded cascode) and 54 mV (summing mirror) above saturation,
+folding sources the headroom run at this crossing keeps 56 mV (folding
+source), 54 mV (folded cascode) and 57 mV (summing mirror) above saturation,
 against a rule of 50 mV.
 
 Model

@@ -6,8 +6,8 @@ requirements and the plan, the first cut was reviewed again before the
 layout, and the drawn and modelled IP once more. The table keeps each fault
 they showed, with the fix and the run that covers it. R1 to R12 come from the
 first review, S1 to S3 from the second, V1 to V8 from the review of the first
-cut and W1 to W8 from the review of the drawn IP. Each figure names the run that made
-it and says whether it comes from the schematic or from the extracted layout;
+cut, W1 to W8 from the review of the drawn IP and J1 to J7 from the review of
+the switches as redrawn. Each figure names the run that made it and says whether it comes from the schematic or from the extracted layout;
 full results are recorded under runs/. Rows of the specification are judged
 by ``signoff run`` on ``signoff/rietrackhold.toml`` (every leaf simulated from
 its extracted layout) and ``signoff/trackhold.toml`` (the whole track-and-hold
@@ -178,7 +178,7 @@ extracted flat).
        rise from the bottom edge in other channels, and out returns along the
        top edge.
      - Coupling run (runs/coupling.md, schematic): 10 fF from x to hold moves
-       the function error at tt from 1.35 to 7.63 mV. Wiring run
+       the function error at tt from 1.72 to 7.25 mV. Wiring run
        (runs/wiring.md, extracted): x couples 0.05 fF to track_early and
        nothing to track and hold. The planted layout fault (the metal 5
        shield over x tied to a hold wire, W7) is caught by
@@ -229,8 +229,8 @@ extracted flat).
        folding source 44 mV.
      - Cascodes 96/0.5 um with a 24/0.5 um bias diode, folding sources at
        91/1 um, pcas drop 25.5 um of poly.
-     - Headroom run (runs/headroom.md, schematic): 53 mV (folding source),
-       55 mV (cascode) and 54 mV (mirror) at ff, 1.7 V, 105 C; no miss at the
+     - Headroom run (runs/headroom.md, schematic): 56 mV (folding source),
+       54 mV (cascode) and 57 mV (mirror) at ff, 1.7 V, 105 C; no miss at the
        four corners.
    * - V4
      - medium
@@ -284,21 +284,23 @@ extracted flat).
      - At ff, 1.9 V the reset switch closes onto a 0.4 V held output with its
        gate boosted to about vcm + vdd: 2.24 V from gate to out for about
        58 ns of every period.
-     - The reset gate is driven to vdd at the rise of track_early, then
-       boosted from a 1 pF capacitor whose bottom is lifted to a quarter of
-       vdd, to about 2.2 V at ff_cold and 2.0 V at ss, so the switch conducts
-       at once and no pair reaches 1.9 V. A bleed keeps the capacitor some
-       60 mV under vdd. Every device that meets a logic node, in the reset
-       switch and in both bootstrap switches, is thick oxide
-       (g5v0d10v5, named for 5 V); only the switches, the bottom followers
-       and the boost capacitors stay thin or MIM.
+     - The reset switch closes at the fall of hold, set by a phase latch,
+       with its gate driven to vdd; at the rise of track_early the gate is
+       boosted from a 1 pF capacitor whose bottom is lifted to the lower of
+       0.24 vdd and out less an lvt threshold, so a held output low in the
+       range gets no boost and no pair of the switch reaches 1.9 V. A bleed,
+       on while reset_b is high, keeps the capacitor about 0.1 V under vdd.
+       Every device that meets a logic node, in the reset switch and in both
+       bootstrap switches, is thick oxide (g5v0d10v5, named for 5 V); only
+       the switches, the bottom followers, the reset boost's limiter and the
+       boost capacitors stay thin or MIM. J1, J2 and J7 give the turn-off,
+       the power-on state and the rails.
      - stress rows (stress bench, leaves extracted): thin oxide at most
-       1.890 V over the four corners, the reset switch at most 1.861 V
-       (ff_cold), thick oxide at most 3.0 V; at ff, 1.9 V, 105 C the stress
-       run (runs/stress.md) gives 1.890 V, 1.870 V for the reset switch and
-       3.00 V. function 2.72 mV worst, offset 0.050 mV sigma, track margin
-       60.2 deg worst. The attempts on each switch are in runs/stress.md (the
-       input and flip switches) and doc/failures.rst (the reset switch).
+       1.885 V over the four corners, the reset switch at most 1.799 V
+       (ff_cold), thick oxide at most 3.04 V; function @FUNCTION_W1@; track
+       margin @TRACK@. The attempts on the bootstrap switches are in
+       runs/stress.md (recorded before the reset switch was redesigned) and
+       those on the reset switch in doc/failures.rst and runs/junction.md.
    * - W2
      - high
      - The iref pin is two nfet drops above vss, start-up is benched from
@@ -309,14 +311,14 @@ extracted flat).
      - medium
      - Supply ripple reaches out in hold through the loop gain alone, and
        nothing states the rejection.
-     - Measured and stated. The path is charge coupled onto x: pcas follows
-       vdd, so the fold nodes and pair drains follow it, and C_NM and the
-       pair's gate-drain capacitance carry that onto x. A capacitor from gp to
-       vdd and pcas decoupled to vss were tried and gave nothing.
-     - supply bench (leaves extracted): 23.6 to 24.3 dB at 100 kHz, 20.0 to
-       21.5 dB at 1 MHz and 4.2 to 6.5 dB at 10 MHz over the corners, held by
-       the supply_rejection row (at least 20 dB at 100 kHz). Attempts and the
-       held tone with ripple in runs/supply.md.
+     - Measured and stated. The path was charge coupled onto x: pcas
+       followed vdd, so the fold nodes and pair drains followed it, and C_NM
+       carried that onto x. pcas is now low-passed to vss and the folded
+       cascodes' wells sit on their sources (J5).
+     - supply bench (leaves extracted, runs/supply.md): 40.5 to 41.8 dB at 100 kHz, 22.6 to 26.0 dB at 1 MHz
+       and 31.4 to 38.9 dB at 10 kHz over the four corners; held by
+       the supply_rejection row (at least 37 dB at 100 kHz). The datasheet
+       gives the table and the curve from 10 kHz to 10 MHz.
    * - W4
      - medium
      - The model's terms cannot be told apart, and model_check compares one
@@ -349,7 +351,7 @@ extracted flat).
        datasheet states the keep-out.
      - Coupling run (runs/coupling.md, whole extracted, tt): a 3.2 um hold
        wire on metal 5 across Cs and the x channel adds 24 fF to x and moves
-       the held output to 21 mV without the plate; beside the plate it adds
+       the held output to 19.3 mV without the plate; beside the plate it adds
        0.2 fF. The plate adds about 84 fF from x to vss (runs/wiring.md).
        DRC, LVS and extraction of the whole pass.
    * - W8
@@ -358,3 +360,101 @@ extracted flat).
        no iref range is stated.
      - Not built yet.
      - Listed as review-iref-range in signoff/pending.
+   * - J1
+     - high
+     - At every turn-off of the reset switch the gate was pulled down while
+       the boost device still joined it to the capacitor top; the bottom fell
+       to -0.7 V and the n-wells on reset_top to about 0.9 V under their vdd
+       sources: 0.79 to 1.01 V of forward bias beside x as x is released.
+     - The boost device is turned off at the fall of track_early, a gate
+       delay before the pull-down, with charge from vdd; the bottom carries
+       0.5 pF to vss and is clamped once the gate is down. Four further faults
+       met on the way (the boost gate floating while the drive lifts the
+       switch gate, a slow reset_d at ss_cold, the bleed draining the top
+       after reset_charge turned off) are in doc/failures.rst. The stress
+       bench prints junction_v, the largest forward bias of any source,
+       drain or n-well of the three switches and their drivers, and the
+       junction row holds it to 0.3 V.
+     - stress bench (leaves extracted): junction 0.232 to 0.275 V over the
+       four corners, worst at ss_cold (reset_e's inverter drain); thin oxide
+       at most 1.885 V, reset switch 1.799 V, thick oxide 3.04 V (ff_cold).
+       reset_resistance 914 ohm at ss_cold against 1000 (sampling network,
+       extracted).
+   * - J2
+     - high
+     - A supply ramp with the phases low left out at vdd, and the first hold
+       put the flip switch at 1.96 V; neither the stress bench nor the
+       startup bench judged it.
+     - A power-on state: an idle detector (a thick pfet of l = 10 um into
+       1 pF, discharged by hold and track_early) holds the reset gate at vdd
+       without boost, keeps the pull-down off and clears the phase latch, so
+       out stays near x. The powerup bench (5 us ramp with every phase low,
+       then three periods) has rows of its own for stress, thick oxide and
+       junctions.
+     - powerup bench (leaves extracted): thin oxide at most 1.885 V
+       (ff_cold), thick oxide at most 3.13 V. Junctions: 0.70 to 1.02 V
+       during the ramp, while vdd is under the thick pfets' threshold and the
+       boost capacitor tops charge through the junctions of their charge
+       devices; within 0.273 V after it, from 4.9 us
+       on (runs/junction.md). Three attempts
+       recorded; listed as powerup_junction in signoff/pending.
+   * - J3
+     - medium
+     - The input switch's stress figure sat on the measure's own 0.5 V
+       inversion threshold at every corner.
+     - Gate to bulk is judged on the accumulation side only (bulk above gate
+       for an nfet); on the other side the oxide holds the gate-to-channel
+       voltage that gate-source and gate-drain already judge, or less in
+       depletion. No threshold is left in the rule.
+     - tests/test_stress.py: waveforms on both sides of the old threshold and
+       in accumulation. stress bench: the input switch's worst pair is now
+       its boost capacitor, 1.885 V at ff_cold, and 1.69 V at ss_hot.
+   * - J4
+     - medium
+     - The function bench read 0.4 V nowhere, and the held error doubled with
+       a slope of -1.3 mV/V from out to x coupling across the redrawn reset
+       switch.
+     - The bench reads 0.4, 0.65, 0.9, 1.15 and 1.4 V at edges 3 to 11. The
+       reset switch's out and x wiring leave it on opposite sides, with vss
+       between them.
+     - coupling run (runs/coupling.md, whole extracted, tt): 0.91 fF from out
+       to x, slope -0.447 mV/V, -0.015 mV/V with those capacitors deleted;
+       function error 1.684 mV at tt. function and function_typical rows:
+       @FUNCTION@.
+   * - J5
+     - medium
+     - Supply rejection in hold was 23.6 dB at 100 kHz and 21 dB at 1 MHz,
+       flat from 10 kHz, through pcas following vdd and C_NM onto x.
+     - pcas is taken from its replica diode through a low-pass of two
+       0.5/20 um nfets biased by a replica into 4 pF to vss, and the folded
+       cascodes' n-wells sit on their sources, so the fold nodes no longer
+       follow vdd. The supply_rejection row went from 20 to 37 dB.
+     - supply run (runs/supply.md, leaves extracted): 40.5 to 41.8 dB at 100 kHz, 22.6 to 26.0 dB at 1 MHz
+       and 31.4 to 38.9 dB at 10 kHz over the four corners. Attempts:
+       the fold nodes referenced to vss from a pfet source into poly (the
+       folding sources lose their headroom), and the inp gate isolated with a
+       copy of Cs so that C_NM injects in common mode (noise past its
+       limit). The 1 MHz aim of 34 dB is listed as review-supply in
+       signoff/pending.
+   * - J6
+     - low
+     - A clean clone's CI took 28 min, the stress bench 390 s a corner.
+     - The stress deck runs 1.55 us (two holds at each end of the range) and
+       saves only the nets that its figures read, from a card that
+       benches/post/stress.py writes from the cells and a test compares;
+       the stress_rails and powerup benches judge the rails and the ramp.
+     - README, CI paragraph: @CI@.
+   * - J7
+     - medium
+     - With an input below 0.4 V the reset switch closed onto the held output
+       with 1.93 V from gate to source at ff_cold.
+     - The reset switch's boost is limited by out less an lvt threshold, so
+       a held output low in the range or at a rail gets none, and it closes
+       at the fall of hold while the flip switch holds the bottom, so nothing
+       floats. The datasheet states vss to vdd as the input's absolute
+       maximum range.
+     - stress_rails bench (leaves extracted): junctions within 0.278 V and
+       thick oxide within 3.52 V at every corner; the reset switch 1.971 V
+       and the bootstrap switches up to 2.099 V (flip switch, ff_cold) and
+       1.916 V (input switch, tt) as they close onto a rail-to-rail step.
+       Listed as stress_rails in signoff/pending.

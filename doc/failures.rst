@@ -472,3 +472,127 @@ stub crosses no out wiring and vss runs between them. The coupling run
 -0.02 mV/V with the capacitors between out and x deleted. About 0.77 fF of
 what is left lies between the stripes that the kit's generator draws (Magic's
 extraction of the lone device, not kept under runs/).
+
+Reset switch turn-off through its boost device
+----------------------------------------------
+
+The reset gate was pulled down while the boost device still joined it to the
+capacitor top, so the top followed the gate down and the bottom floated below
+vss: at every corner the n-wells on reset_top fell to about 0.9 V under their
+vdd sources and the bottom to -0.7 V (stress bench, leaves extracted,
+junction figure 0.92 V at tt). The boost device is now opened at the fall of
+track_early, a gate delay before the pull-down, and the bottom is clamped once
+the gate is down, so the top returns to its precharge. Three faults were met
+on the way, each on the schematic stress bench at tt:
+
+- A first opening device took its charge from reset_top, whose only
+  capacitance to ground is the small well of the boost devices while the
+  bottom floats, and dragged the top 0.4 V down before the pull-down began. It
+  now draws from vdd.
+- The boost device's channel charge, released as it opens, lifted the floating
+  top and bottom together by 0.27 V and pushed the gate's level through the
+  bottom follower onto its supply node (1.0 V on a 0.34 V node). The bottom
+  now carries 0.5 pF to vss and the gate 50 fF.
+- The bottom follower, thin oxide, held a boosted gate over the 0.34 V
+  reference: 1.81 V from gate to drain, 1.95 V estimated at ff_cold. It is
+  thick oxide.
+
+Lowering the boost to 0.19 vdd, so that out and not the reference limits it
+at no corner, left the reset switch at 979 ohm at ss_cold against 1000 ohm
+(reset_resistance row of the sampling network, extracted). A 16 um limiter,
+whose subthreshold drop is 85 mV smaller than a 1 um one's, let the level be
+0.22 vdd again: 790 ohm. With the leaves extracted the boost capacitor then
+read 1.896 V across its plates at ff_cold, because the gate drive lifts the
+top through the drive device's well before the boost device closes, and the
+bleed was made stronger to hold the top about 0.1 V under vdd. Four faults
+followed, each found by the sign-off run of the sampling network or by the
+stress bench with the leaves extracted:
+
+- The stronger bleed, on the slow reset_hold, went on draining the top after
+  reset_charge had turned off at the rise of reset_d: 1091 ohm at ss_cold. The
+  level went to 0.24 vdd (995 ohm), and the bleed now turns off at the fall
+  of reset_b, before reset_charge does: 914 ohm.
+- Between the rise of reset_d, which turns reset_boostkeep off, and the fall
+  of reset_e, which turns reset_boostend on, the boost gate floated, and the rising
+  switch gate kicked it to 2.07 V through the boost device's overlap while the
+  top sat at 1.81 V: 0.30 V of forward bias on the drains in that well
+  (ff_cold). A 2 um device on reset_b, reset_booststart, now holds the boost
+  gate at vdd from the fall of reset_b.
+- At ss_cold reset_d, loaded by its 50 fF capacitor, took 6 ns to rise, and
+  the boost gate, let go by reset_boostoff at the rise of track_early,
+  floated until reset_d armed the pull-down and was kicked 0.35 V over the
+  top. The reset_d buffer is three times wider.
+- Taking reset_boostdn onto the faster reset_c instead turned the boost device
+  on while reset_charge still conducted, and the reset switch read 1031 ohm at
+  ss_cold; it stays on reset_d.
+
+Reset switch closing onto a rail
+--------------------------------
+
+The reset switch closed at the rise of track_early, before the input switch,
+while the capacitor bottom floated between the open flip and input switches.
+With a held output at vss it pulled x down to out, and the bottom followed to
+-0.54 V through Cs; with a held output at vdd the bottom went above vdd and
+the off switches took 2.2 to 2.4 V across their gate oxide (stress_rails
+bench, schematic, ff_cold). The switch now closes at the fall of hold, set by
+a latch, while the flip switch still holds the bottom at out, so x, out and
+the bottom join before anything floats. Two faults followed:
+
+- The first drive window ran from the gate's own turn-on to reset_e, a single
+  gate delay once both came from reset_b, and the gate rose to 0.13 V. The
+  drive now lasts until track_early rises and the boost device closes.
+- The flip switch still opened before the reset switch conducted, and the
+  bottom fell to -0.54 V at ff_cold. The flip phase is hold through two thick
+  stages. A delay of four stages left only 0.4 ns between the flip switch
+  opening and the input switch closing at ss_cold with the leaves extracted,
+  because the wiring of the long channel slows the small logic, which was
+  widened.
+
+Bootstrap switch junctions
+--------------------------
+
+The junction figure found two diffusions of the input and flip switches near
+0.3 V (stress bench, schematic). At turn-on the top of the boost capacitor
+shares charge with the gate and the release of the bottom hold kicks the
+bottom down, and with a vss input nothing lifts the bottom afterwards, so the
+charge device's vdd source sat 0.34 V over its well on boost_top (tt) and
+0.30 V at ff_cold in the range. The second capacitor unit grew from 0.45 to
+1.25 pF, and the bottom hold was narrowed from 60 um to 20 um. At turn-off the gate edge of
+the pull-down kicked cascode_source 0.3 V over vdd while neither park device
+held it (ss_cold). It carries 0.2 pF to vss.
+
+Supply path attempts
+--------------------
+
+Referencing the fold nodes to vss, with pc_top taken from a pfet source into
+poly to vss, raised the rejection at 100 kHz only to 31.3 dB at ss_hot and
+raised the noise to 152.3 uV, past its 150 uV limit (supply run, schematic).
+Isolating the inp gate with a copy of Cs, so that C_NM injects in common mode,
+gave 42.4 dB but 153.4 uV of noise. pcas low-passed through a replica-biased
+pair of 0.5/20 um nfets into 4 pF to vss, with the folded cascodes' wells on
+their sources, gave 41.0 dB at no cost in noise or margin, and stands. None
+of the three moves the 1 MHz figure past 24 dB, where the loop gain has
+fallen.
+
+Review runs that read a missed row as a crash
+---------------------------------------------
+
+The review scripts took every non-zero exit of ``signoff sim`` as a failed
+run, so the junction run recorded the stress_rails and powerup runs whose
+rows are missed as failed, without their figures. A run that printed its
+figures and only missed a row is now recorded with them. The coupling run's
+variant with an ideal 10 fF capacitor stopped in the stress save-card
+generator, whose netlist reader refused any element but a subcircuit; it now
+passes over ideal capacitors, resistors and inductors and still refuses a
+source (tests/test_stress.py).
+
+Power-on state at ss_cold
+-------------------------
+
+The idle detector charged its 1 pF through a thick pfet 10 um long, which at
+ss, -40 C conducts only once vdd passes about 1.2 V, so idle never rose
+within the 5 us ramp. The phase latch and reset_b were left between the rails,
+reset_charge half on, and the reset boost capacitor's top sat 0.62 V under
+its vdd source after the ramp (powerup bench, leaves extracted, judged from
+4.9 us). The charge device is 3 um long: idle rises at about 4.4 us at ss_cold
+and every junction is within 0.273 V after the ramp.

@@ -25,12 +25,12 @@ UNDER = {"hold": -1.0}
 ROTATED = {"xreference_up", "xreference_down"}
 
 # the reset switch in two fingers, with x on the shared middle diffusion, and the wide boost device in four
-FINGERS = {"xreset": 2, "xreset_boost": 4, "xreset_drive": 2, "xreset_pull": 2, "xreset_pullen": 2, "xreset_boostoff": 2, "xreset_limit": 4}
+FINGERS = {"xreset": 2, "xreset_boost": 4, "xreset_drive": 2, "xreset_pull": 2, "xreset_pullen": 2, "xreset_boostoff": 2, "xreset_boostend": 2, "xreset_limit": 4}
 
 # the reset phase logic sits above the channel at the left and the reset switch with its
 # boost and pull-down below it at the right, so that their stubs never meet
 LOGIC = [
-    "xflip_delayn1", "xflip_delayp1", "xflip_delayn2", "xflip_delayp2", "xflip_delayn3", "xflip_delayp3",
+    "xflip_delayn", "xflip_delayp",
     "xlatch_holdn", "xlatch_holdp", "xlatch_setn1", "xlatch_setn2", "xlatch_setn3", "xlatch_setp1", "xlatch_setp2",
     "xlatch_setp3", "xlatch_resetn1", "xlatch_resetn2", "xlatch_resetp1", "xlatch_resetp2",
     "xreset_invertn", "xreset_armn", "xreset_armholdn", "xreset_invertp", "xreset_armp", "xreset_armholdp",
@@ -42,13 +42,13 @@ LOGIC = [
 ]
 SWITCH = [
     "xreset_pullen", "xreset_pull", "xreset_drive", "xreference_up", "xreference_down", "xreset_bottom", "xreset_clamp",
-    "xreset_boostarm", "xreset_boostdn", "xreset_boostcas", "xreset_boostup", "xreset_boostkeep", "xreset_boostoff",
+    "xreset_boostarm", "xreset_boostdn", "xreset_boostcas", "xreset_boostup", "xreset_boostkeep", "xreset_boostoff", "xreset_boostend", "xreset_booststart",
     "xreset_limit", "xreset_follow", "xreset_charge", "xreset_bleed", "xreset_boost", "xreset",
 ]
 SWITCH_TRACKS = ["reset_boost_stack", "reset_boost_gate", "reset_gate", "reset_bottom", "reset_top", "reset_reference"]
 # delay capacitors over the logic; the rest right-aligned over the switch,
 # the sampling capacitor last so that x leaves on the right edge
-CAPACITORS_LOGIC = ["xcreset_arm", "xcreset_hold", "xcidle"]
+CAPACITORS_LOGIC = ["xcreset_arm", "xcreset_d", "xcreset_hold", "xcidle"]
 CAPACITORS_TOP = [
     "xcreset_divide", "xcreset_lift", "xcreset_boost1", "xcreset_boost2",
     "xcsample1", "xcsample2", "xcsample3", "xcsample4",

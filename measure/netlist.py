@@ -60,6 +60,8 @@ def read_subcircuits(paths):
                 if len(names) < 3:
                     raise ValueError(f"{path}: unreadable instance {line!r}")
                 subcircuits[current][1].append((names[0], names[1:-1], names[-1]))
+            elif current is not None and keyword[0] in "crl" and len(words) >= 4:
+                continue  # an ideal capacitor, resistor or inductor, as a review run adds: no oxide or junction
             elif current is not None and not keyword.startswith("."):
                 raise ValueError(f"{path}: {words[0]} in {current} is not a subcircuit instance")
         if current is not None:

@@ -50,8 +50,12 @@ def simulate(config, bench, corner, tag, at=None, define=None):
     folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
     if not folders:
         raise RunFailed(f"{bench} at {corner} ({tag}) left no run folder: {result.stdout.strip()[:300]}")
-    first = result.stdout.splitlines()[0] if result.stdout else "no output"
-    if result.returncode != 0 or ": ngspice:" in first or "no line" in first:
+    lines = result.stdout.splitlines()
+    first = lines[0] if lines else "no output"
+    # a row of the configuration that the run misses makes signoff sim exit non-zero, but the run
+    # itself completed and its figures are what a review run records
+    missed = [line for line in lines if re.match(r"^row \S+, missed: ", line)]
+    if (result.returncode != 0 and not missed) or ": ngspice:" in first or "no line" in first:
         raise RunFailed(f"{bench} at {corner} ({tag}) failed: {first[:300]}")
     return figures(folders[0])
 

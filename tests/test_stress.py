@@ -96,6 +96,23 @@ def test_refuses_unknown_subcircuit(tmp_path):
         read_devices([tmp_path / "cells.spice"], "outer", "xtop", {"in": "i", "out": "o", "vdd": "vdd", "vss": "0"})
 
 
+def test_passes_over_ideal_passives(tmp_path):
+    # a review run adds an ideal capacitor to a cell; it has no oxide or junction to judge
+    text = NETLIST.replace(".ends", "cx_extra in out 10f\n.ends", 1)
+    (tmp_path / "cells.spice").write_text(text)
+    plain = tmp_path / "plain.spice"
+    plain.write_text(NETLIST)
+    connections = {"in": "i", "out": "o", "vdd": "vdd", "vss": "0"}
+    assert read_devices([tmp_path / "cells.spice"], "outer", "xtop", connections) == \
+        read_devices([plain], "outer", "xtop", connections)
+
+
+def test_refuses_a_source_inside_a_cell(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST.replace(".ends", "vextra in 0 1\n.ends", 1))
+    with pytest.raises(ValueError, match="is not a subcircuit instance"):
+        read_subcircuits([tmp_path / "cells.spice"])
+
+
 def test_refuses_open_subcircuit(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST.rsplit(".ends", 1)[0])
     with pytest.raises(ValueError, match="no .ends"):

@@ -28,11 +28,11 @@ highest supply.
 
 | Cell | Contents | Drawn size (um) |
 |---|---|---|
-| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 148 ohm over corners, drawn), 2.25 pF boost capacitor bled under vdd, ordered turn-off, phase logic and drivers on thick oxide | 285 x 69 |
-| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), 5/0.15 um reset switch (x to out) driven to vdd and then boosted from a 1 pF capacitor to about 1.2 vdd, flip switch (a bootstrap_switch subcell), 4 pF vcm decoupling, thick-oxide phase logic | 592 x 100 |
+| bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 148 ohm over corners, drawn), 3.05 pF boost capacitor bled under vdd, ordered turn-off, phase logic and drivers on thick oxide | 279 x 69 |
+| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), 5/0.15 um reset switch (x to out) closed by a phase latch from the fall of hold to the fall of track_early, driven to vdd and boosted from a 1 pF capacitor to about vdd plus the lower of 0.24 vdd and out less an lvt threshold, a power-on state that holds it closed while the phases stay low, flip switch (a bootstrap_switch subcell) on hold delayed by two gates, 4 pF vcm decoupling, thick-oxide phase logic | 737 x 103 |
 | input_stage | 90/1 um NMOS pair in common centroid, 70 uA tail, 80 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) | 53 x 30 |
 | output_stage | 96/0.5 um folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 550/0.16 um pfet and 180/1 um nfet outputs at about 140 uA, two 5 pF Miller capacitors of four units each | 132 x 84 |
-| bias_network | class-AB reference stack on the iref pin, pfet and cascode biases, bias decoupling | 152 x 94 |
+| bias_network | class-AB reference stack on the iref pin, pfet bias, pcas from its replica through a low-pass of two 0.5/20 um nfets into 4 pF to vss, ncas, bias decoupling | 173 x 97 |
 
 Each leaf is drawn by its own short klayout.db script under layout/, from the
 kit's device generators in Magic, and layout/trackhold.py places the five
@@ -83,8 +83,13 @@ Noise is an estimate from .noise.
 The step settles to 0.5 mV within 147.3 ns at every corner with the leaves
 extracted and slews at 5.35 V/us or more; with the whole track-and-hold
 extracted the step up at ss_hot takes 152.4 ns, because the metal 5 shield
-loads x. The supply rejection in hold is about 24 dB up to a few hundred kHz
-and 4 to 6.5 dB at 10 MHz (supply bench, datasheet). The planted layout fault
+loads x. The supply rejection in hold is 40.5 to 41.8 dB at 100 kHz, 22.6 to
+26.0 dB at 1 MHz and 4.7 to 7.1 dB at 10 MHz (supply run, leaves extracted,
+runs/supply.md). No junction of the three switches and their drivers is
+forward-biased past 0.3 V over the range or with inputs at the rails; with
+inputs at the rails the bootstrap switches take up to 2.099 V of thin-oxide
+stress, and through the supply ramp the charge devices' junctions reach
+1.016 V (runs/junction.md); both stand in signoff/pending. The planted layout fault
 (the metal 5 shield over x tied to a hold wire in place of the vss rail) moves
 the held output at tt to 73.3 mV and is caught, and so are the two
 planted circuit faults (the nbias diode drawn at the class-AB replica's size,
