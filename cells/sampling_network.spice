@@ -118,7 +118,7 @@ xcreset_boost2 reset_top reset_bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcreset_lift reset_bottom vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ holds the pair down when the boost device opens and its channel charge lifts the top
 xcreset_divide reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ takes the gate's share of that charge
 xreset_charge reset_top reset_d vdd reset_top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xreset_bleed reset_top reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ some uA, so the top rests about 0.1 V under vdd through reset_charge and the gate drive's kick keeps the capacitor under 1.9 V; off with reset_b, before reset_charge opens, so it never drains the top alone
+xreset_bleed reset_top reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a uA, so the top rests some 60 mV under vdd through reset_charge and the gate drive's kick keeps the capacitor under 1.9 V at ff; no longer, as the drop is lost from the boost at ss_cold. off at the fall of reset_b, before reset_charge turns off, so it never drains the top alone
 xreset_bottom reset_bottom reset_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the bottom through the charge sharing
 xreset_clamp reset_bottom reset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops the top back to its precharge once the gate is down
 xreset_limit reset_reference out reset_limited vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -174,7 +174,7 @@ rise of track_early it is boosted from a 1 pF capacitor whose bottom is lifted
 to the lower of 0.24 vdd and out less an lvt threshold, so a held output low
 in the range or at a rail gets no boost. The boost device is turned off at the
 fall of track_early, a gate delay before the gate is pulled down. The reset
-switch conducts within 1000 ohm at vcm at every corner (914 ohm at ss_cold,
+switch conducts within 1000 ohm at vcm at every corner (714 ohm at ss_cold,
 reset_resistance row of signoff/sampling_network.toml, extracted).
 
 Power-on state
@@ -244,7 +244,7 @@ the misses are recorded in runs/junction.md.*
 
 Rows marked * are missed and stand in signoff/pending. With an input at a
 rail the bootstrap switches close onto a rail-to-rail step: the flip switch
-takes 2.099 V from gate to drain at ff_cold and the input switch 1.916 V from
+takes 2.099 V from gate to drain at ff_cold and the input switch 1.915 V from
 drain to source at tt, 1.84 V or less at the ss corners. Through the supply
 ramp the charge devices' p+ sources on vdd forward-bias their n-wells on the
 boost capacitor tops by 0.70 to 1.02 V while vdd is under the thick pfets'
@@ -308,33 +308,42 @@ is an estimate from .noise.
 ==========================================  ================  =========  ========  ================  ==================
 Row                                         Limit             Worst      Corner    Source            Bench
 ==========================================  ================  =========  ========  ================  ==================
-SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    83.3 dB    ss_cold   whole extracted   tone
-SFDR at tt (stretch)                        at least 70 dB    86.6 dB    tt        whole extracted   tone
-Settling error at 180 ns                    at most 0.5 mV    0.115 mV   ss_hot    whole extracted   step
-Held output minus input at tt               at most 5 mV      2.02 mV    tt        whole extracted   function
-SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    84.1 dB    ss_cold   leaves extracted  tone
-SFDR at tt (stretch)                        at least 70 dB    86.2 dB    tt        leaves extracted  tone
-Settling error at 180 ns                    at most 0.5 mV    0.089 mV   ss_hot    leaves extracted  step
-Phase margin in hold, 2 pF load             at least 55 deg   67.3 deg   ss_cold   leaves extracted  loop_hold
-Phase margin in track                       at least 45 deg   60.2 deg   ss_cold   leaves extracted  loop_track
-Offset sigma, 30 samples                    at most 2 mV      0.050 mV   tt        leaves extracted  offset
-Output noise in hold (estimate)             at most 150 uV    133.5 uV   ss_hot    leaves extracted  noise
-Power at 2 MS/s                             at most 1.2 mW    0.707 mW   tt        leaves extracted  power
-Held output minus input, five levels        at most 5 mV      2.72 mV    ff_cold   leaves extracted  function
-Held output minus input at tt               at most 5 mV      2.05 mV    tt        leaves extracted  function
-Third sample after a 5 us supply ramp       at most 5 mV      2.43 mV    ff_cold   leaves extracted  startup
-Switch stress, thin oxide (own row)         at most 1.9 V     1.890 V    ss_hot    leaves extracted  stress
-Reset switch stress (own row)               at most 1.9 V     1.861 V    ff_cold   leaves extracted  stress
-Switch stress, thick oxide (own row)        at most 5.0 V     3.00 V     ff_cold   leaves extracted  stress
-Supply rejection at 100 kHz (own row)       at least 20 dB    23.6 dB    ff_cold   leaves extracted  supply
-Model SFDR minus transistor SFDR at tt      at most 3 dB      1.96 dB    tt        model             model_check
-Model SNDR, 1024 points, noise (stretch)    at least 64 dB    68.5 dB    ss_hot    model             model
-Model SFDR (the project's own row)          at least 62 dB    84.5 dB    ss_hot    model             model
+SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    82.7 dB    ss_cold   whole extracted   tone
+SFDR at tt (stretch)                        at least 70 dB    109.4 dB   tt        whole extracted   tone
+Settling error at 180 ns                    at most 0.5 mV    0.247 mV   ss_cold   whole extracted   step
+Held output minus input at tt               at most 5 mV      1.68 mV    tt        whole extracted   function
+SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    84.4 dB    ss_cold   leaves extracted  tone
+SFDR at tt (stretch)                        at least 70 dB    109.0 dB   tt        leaves extracted  tone
+Settling error at 180 ns                    at most 0.5 mV    0.192 mV   ss_cold   leaves extracted  step
+Phase margin in hold, 2 pF load             at least 55 deg   67.1 deg   ss_cold   leaves extracted  loop_hold
+Phase margin in track                       at least 45 deg   53.5 deg   ss_cold   leaves extracted  loop_track
+Offset sigma, 30 samples                    at most 2 mV      0.0087 mV  tt        leaves extracted  offset
+Output noise in hold (estimate)             at most 150 uV    132.0 uV   ss_hot    leaves extracted  noise
+Power at 2 MS/s                             at most 1.2 mW    0.740 mW   tt        leaves extracted  power
+Held output minus input, five levels        at most 5 mV      1.94 mV    ff_cold   leaves extracted  function
+Held output minus input at tt               at most 5 mV      1.68 mV    tt        leaves extracted  function
+Third sample after a 5 us supply ramp       at most 5 mV      1.67 mV    ss_hot    leaves extracted  startup
+Switch stress, thin oxide (own row)         at most 1.9 V     1.885 V    ff_cold   leaves extracted  stress
+Reset switch stress (own row)               at most 1.9 V     1.799 V    ff_cold   leaves extracted  stress
+Switch stress, thick oxide (own row)        at most 5.0 V     3.04 V     ff_cold   leaves extracted  stress
+Junction forward bias (own row)             at most 0.3 V     0.274 V    ss_cold   leaves extracted  stress
+Thin oxide, inputs at rails (own row)       at most 1.9 V     2.099 V *  ff_cold   leaves extracted  stress_rails
+Thick oxide, inputs at rails (own row)      at most 5.0 V     3.52 V     ff_cold   leaves extracted  stress_rails
+Junctions, inputs at rails (own row)        at most 0.3 V     0.278 V    ff_cold   leaves extracted  stress_rails
+Thin oxide, supply ramp (own row)           at most 1.9 V     1.885 V    ff_cold   leaves extracted  powerup
+Thick oxide, supply ramp (own row)          at most 5.0 V     3.12 V     ss_cold   leaves extracted  powerup
+Junctions, supply ramp (own row)            at most 0.3 V     1.016 V *  ss_cold   leaves extracted  powerup
+Supply rejection at 100 kHz (own row)       at least 37 dB    40.5 dB    ss_hot    leaves extracted  supply
+Model SFDR minus transistor SFDR at tt      at most 3 dB      8.09 dB *  tt        model             model_check
+Model SNDR, 1024 points, noise (stretch)    at least 64 dB    68.7 dB    ss_hot    model             model
+Model SFDR (the project's own row)          at least 62 dB    88.3 dB    ss_hot    model             model
 ==========================================  ================  =========  ========  ================  ==================
 
-The step settles to 0.5 mV within 147.3 ns at every corner and slews at
-5.35 V/us or more (step bench, leaves extracted); with the whole
-track-and-hold extracted the step up at ss_hot takes 152.4 ns. The open items
+Rows marked * are missed and stand in signoff/pending.
+
+The step settles to 0.5 mV within 147.6 ns at every corner and slews at
+5.34 V/us or more (step bench, leaves extracted); with the whole
+track-and-hold extracted the step up at ss_hot takes 152.7 ns. The open items
 are listed in signoff/pending: the slew rate of 10 V/us, the wiring budgets
 of the drawn layout, the model's second harmonic at 968.75 kHz, the model's
 poles and zero, which come from a fit to the ac response because ngspice's
@@ -342,8 +351,10 @@ poles and zero, which come from a fit to the ac response because ngspice's
 sign-off's extraction, three items of the review of the drawn IP (the
 reference pin and power-down, the identification of the model's terms and
 the iref range), the supply rejection at 1 MHz, the thin-oxide stress of the
-bootstrap switches with inputs at the rails and the junctions through the
-supply ramp.
+bootstrap switches with inputs at the rails, the junctions through the supply
+ramp, and the model's agreement with the transistors at tt, where their
+distortion fell to -109 dBc with the reset switch closing at the fall of
+hold.
 
 Supply rejection
 ----------------
@@ -480,20 +491,25 @@ up to twice the loop's -3 dB frequency.
 Corner   Poles      Q      RHP zero   Hold PM     Slew up/down  Noise        Model
          (MHz)             (MHz)      at 0.9 V    (V/us)        (uV)         SFDR (dB)
 =======  =========  =====  =========  ==========  ============  ===========  =========
-tt       19.5       0.57   48.1       68.5 deg    5.97 / 6.22   124.7        88.2
-ss_hot   15.7       0.57   37.2       68.5 deg    5.35 / 5.63   133.5        84.5
-ff_cold  24.0       0.55   64.6       69.6 deg    6.56 / 6.83   116.4        85.3
-ss_cold  20.2       0.60   50.7       67.7 deg    5.43 / 5.63   108.8        86.2
+tt       19.3       0.58   47.1       67.7 deg    5.97 / 6.21   123.0        100.9
+ss_hot   15.6       0.57   36.5       67.8 deg    5.34 / 5.63   132.0        88.3
+ff_cold  23.9       0.56   63.1       68.9 deg    6.56 / 6.82   114.5        103.3
+ss_cold  20.1       0.60   49.7       67.1 deg    5.41 / 5.63   107.6        89.3
 =======  =========  =====  =========  ==========  ============  ===========  =========
 
-The model is compared with the transistors at tt only, where its SFDR lies
-1.96 dB above the tone bench's 86.2 dB. At the other corners its second
-harmonic lies within 2.2 dB of the transistors' (-84.5 against -84.9 dBc at
-ss_hot, -86.2 against -84.1 dBc at ss_cold, model and tone benches of the
-same sign-off run). At 968.75 kHz it was compared only on the earlier
-switches, where it missed the transistors' second harmonic by 8.4 dB at tt
-(runs/r3.md), so chip-level results near the SFDR limit must be taken from
-the transistors.
+The model is compared with the transistors at tt only, where its second
+harmonic reads -100.9 dBc against the tone bench's -109.0 dBc: 8.1 dB apart,
+a miss of model_agreement that stands in signoff/pending. Since the reset
+switch closes at the fall of hold the transistors' distortion at tt is of a
+few microvolts, and there the model's second harmonic comes from its tracking
+terms, which a fit on one tone at one amplitude cannot tell apart (W4 of the
+design review). At the other corners the model's SFDR lies 4.0 dB under the
+transistors' at ss_hot (88.3 against 92.3 dB) and 4.9 dB above at ss_cold
+(89.3 against 84.4 dB), model and tone benches of the same sign-off run. At
+968.75 kHz it was compared only on the earlier switches (runs/r3.md). Until
+those terms are fitted, chip-level results must take distortion from the
+transistors; the model serves for timing, settling, noise and the function of
+the phases.
 
 Changes from the 3.3 V original
 -------------------------------
@@ -583,8 +599,8 @@ Settling at ss_hot
 ~~~~~~~~~~~~~~~~~~
 
 The hold step at ss_hot is slew limited. With the leaves extracted it slews at
-5.35 V/us up and 5.63 V/us down and settles to 0.5 mV in 147.3 ns up and
-128.6 ns down (row V8 of the design review). Because the hold noise is fixed
+5.34 V/us up and 5.63 V/us down and settles to 0.5 mV in 147.6 ns up and
+131.8 ns down (step bench in the sign-off run; row V8 of the design review). Because the hold noise is fixed
 by the Miller capacitance, only the tail current can raise the slew rate.
 Three recorded variants (an 80 uA tail, the same with 6 pF Miller
 capacitors, a doubled first stage) each cost noise or phase margin, and the

@@ -42,8 +42,8 @@ extracted flat).
        low-threshold gate is off at ss, -40 C.
      - The reset switch is a bootstrapped 5/0.15 um nfet (W1 gives its drive).
        Its injection is signal independent.
-     - function row (extracted leaves): 1.25 to 2.72 mV over the corners
-       (limit 5 mV). offset row: 0.050 mV sigma over 30 samples. loop_track
+     - function row (extracted leaves): 1.40 to 1.94 mV over the corners
+       (limit 5 mV). offset row: 0.0087 mV sigma over 30 samples. loop_track
        prints the reset switch at 154 to 589 ohm. The crossings
        (runs/crossings.md) and the 30 mismatch seeds at ss_hot and ff_cold
        (runs/mismatch.md) were recorded with the earlier 2.5/0.15 um reset
@@ -74,8 +74,8 @@ extracted flat).
        summing mirror, no nulling resistors, filtered bias lines. The noise
        bench sums only the op-amp's devices in each phase and prints its three
        terms.
-     - noise row (extracted leaves): 133.5 uV at ss_hot, the worst corner,
-       108.8 uV at ss_cold. The Miller sweep of runs/noise.md (schematic, as
+     - noise row (extracted leaves): 132.0 uV at ss_hot, the worst corner,
+       107.6 uV at ss_cold. The Miller sweep of runs/noise.md (schematic, as
        recorded with the first cut) found 350 and 251 uV at ss_hot for 1 and
        1.5 pF each, and a hold noise power ratio of 1.79 from 2 to 3 pF
        against 1.50 for a pure 1/Cm law.
@@ -163,8 +163,8 @@ extracted flat).
      - Four in-phase SFDR terms at -70 dBc sum to -58 dBc.
      - The tone bench prints every harmonic bin. The four terms were not
        separated; their sum is judged by the sfdr row.
-     - sfdr row (extracted leaves): 84.1 dB at ss_cold, worst of the four
-       corners; sfdr_extracted (whole, extracted): 83.3 dB at ss_cold. HD2 sets
+     - sfdr row (extracted leaves): 84.4 dB at ss_cold, worst of the four
+       corners; sfdr_extracted (whole, extracted): 82.7 dB at ss_cold. HD2 sets
        both. The tone bench runs at reltol 1e-4, because at the default the
        held values carried tens of microvolts of solver error. The hold loop gain at 1 kHz is 77 to 81 dB over the corners and
        the three output levels.
@@ -220,8 +220,8 @@ extracted flat).
      - Noise at ss_hot 144.6 uV, 3.6 % under the limit.
      - 90/1 um pair for flicker noise, 4 pF on pcas and ncas, output stage at
        about 140 uA, whose higher second pole lowers the noise peaking.
-     - noise row (extracted leaves): 133.5 uV at ss_hot and 108.8 to 133.5 uV
-       over the corners, 11 % under the limit. With Magic's double count of the
+     - noise row (extracted leaves): 132.0 uV at ss_hot and 107.6 to 132.0 uV
+       over the corners, 12 % under the limit. With Magic's double count of the
        MIM plates removed (W6) ss_hot reads 135.9 uV, 9.4 % under it.
    * - V3
      - medium
@@ -247,7 +247,7 @@ extracted flat).
      - Two MIM capacitors in sampling_network are under the 2 um minimum.
      - Both grew to 2 x 2 um; the reset gate's fall moved by under 0.03 ns.
      - DRC of sampling_network passes; function and startup rows met at every
-       corner with the leaves extracted (2.72 and 2.43 mV worst).
+       corner with the leaves extracted (1.94 and 1.67 mV worst).
    * - V6
      - low
      - The read instant of 240 ns is stated nowhere, and SFDR depends on it.
@@ -289,7 +289,7 @@ extracted flat).
        boosted from a 1 pF capacitor whose bottom is lifted to the lower of
        0.24 vdd and out less an lvt threshold, so a held output low in the
        range gets no boost and no pair of the switch reaches 1.9 V. A bleed,
-       on while reset_b is high, keeps the capacitor about 0.1 V under vdd.
+       on while reset_b is high, keeps the capacitor some 60 mV under vdd.
        Every device that meets a logic node, in the reset switch and in both
        bootstrap switches, is thick oxide (g5v0d10v5, named for 5 V); only
        the switches, the bottom followers, the reset boost's limiter and the
@@ -297,8 +297,8 @@ extracted flat).
        the power-on state and the rails.
      - stress rows (stress bench, leaves extracted): thin oxide at most
        1.885 V over the four corners, the reset switch at most 1.799 V
-       (ff_cold), thick oxide at most 3.04 V; function @FUNCTION_W1@; track
-       margin @TRACK@. The attempts on the bootstrap switches are in
+       (ff_cold), thick oxide at most 3.04 V; function 1.94 mV worst (ff_cold),
+       offset 0.0087 mV sigma; track margin @TRACK@. The attempts on the bootstrap switches are in
        runs/stress.md (recorded before the reset switch was redesigned) and
        those on the reset switch in doc/failures.rst and runs/junction.md.
    * - W2
@@ -378,7 +378,7 @@ extracted flat).
      - stress bench (leaves extracted): junction 0.232 to 0.275 V over the
        four corners, worst at ss_cold (reset_e's inverter drain); thin oxide
        at most 1.885 V, reset switch 1.799 V, thick oxide 3.04 V (ff_cold).
-       reset_resistance 914 ohm at ss_cold against 1000 (sampling network,
+       reset_resistance 714 ohm at ss_cold against 1000 (sampling network,
        extracted).
    * - J2
      - high
@@ -419,8 +419,9 @@ extracted flat).
        between them.
      - coupling run (runs/coupling.md, whole extracted, tt): 0.91 fF from out
        to x, slope -0.447 mV/V, -0.015 mV/V with those capacitors deleted;
-       function error 1.684 mV at tt. function and function_typical rows:
-       @FUNCTION@.
+       function error 1.684 mV at tt. function and function_typical rows
+       (leaves extracted) with 0.4 V judged: 1.40 to 1.94 mV over the
+       corners, 1.68 mV at tt.
    * - J5
      - medium
      - Supply rejection in hold was 23.6 dB at 100 kHz and 21 dB at 1 MHz,
@@ -456,5 +457,5 @@ extracted flat).
      - stress_rails bench (leaves extracted): junctions within 0.278 V and
        thick oxide within 3.52 V at every corner; the reset switch 1.971 V
        and the bootstrap switches up to 2.099 V (flip switch, ff_cold) and
-       1.916 V (input switch, tt) as they close onto a rail-to-rail step.
+       1.915 V (input switch, tt) as they close onto a rail-to-rail step.
        Listed as stress_rails in signoff/pending.

@@ -525,6 +525,14 @@ stress bench with the leaves extracted:
 - Taking reset_boostdn onto the faster reset_c instead turned the boost device
   on while reset_charge still conducted, and the reset switch read 1031 ohm at
   ss_cold; it stays on reset_d.
+- The stronger bleed itself left the top 0.124 V under vdd at ss_cold, where
+  the switch has only about 0.12 V of overdrive: the reset switch read
+  913 ohm in its own bench but 1221 to 1239 ohm in the track loop, whose
+  gate sat 31 mV lower (loop_track, leaves extracted), and the track margin
+  fell to 53.5 deg. The bleed is 3 um long again: it rests the top some
+  60 mV under vdd, the loop sees 730 to 735 ohm with 58.2 deg, and with the
+  boost gate now held through the drive the boost capacitor reads 1.876 V at
+  ff_cold (stress bench), under 1.9 V.
 
 Reset switch closing onto a rail
 --------------------------------

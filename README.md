@@ -59,39 +59,51 @@ Noise is an estimate from .noise.
 
 | Row | Limit | Worst | Corner of the worst | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 83.3 dB | ss_cold | 83.3 to 86.6 dB | whole, extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.115 mV | ss_hot | 0.052 to 0.115 mV | whole, extracted |
-| SFDR at tt (stretch) | at least 70 dB | 86.6 dB | tt | | whole, extracted |
-| held output minus input at tt | at most 5 mV | 2.02 mV | tt | | whole, extracted |
-| SFDR | at least 62 dB | 84.1 dB | ss_cold | 84.1 to 86.3 dB | leaves extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.089 mV | ss_hot | 0.054 to 0.089 mV | leaves extracted |
-| phase margin in hold, 2 pF load | at least 55 deg | 67.3 deg | ss_cold | 67.3 to 69.1 deg | leaves extracted |
-| phase margin in track | at least 45 deg | 60.2 deg | ss_cold | 60.2 to 64.6 deg | leaves extracted |
-| offset sigma, 30 mismatch samples | at most 2 mV | 0.050 mV | tt | | leaves extracted |
-| output noise in hold (estimate) | at most 150 uV | 133.5 uV | ss_hot | 108.8 to 133.5 uV | leaves extracted |
-| power at tt and 2 MS/s | at most 1.2 mW | 0.707 mW | tt | | leaves extracted |
-| held output minus input, five levels | at most 5 mV | 2.72 mV | ff_cold | 1.25 to 2.72 mV | leaves extracted |
-| third sample after a 5 us supply ramp | at most 5 mV | 2.43 mV | ff_cold | 1.09 to 2.43 mV | leaves extracted |
-| switch stress, thin oxide (the project's own row) | at most 1.9 V | 1.890 V | ss_hot | 1.886 to 1.890 V | leaves extracted |
-| reset switch stress (the project's own row) | at most 1.9 V | 1.861 V | ff_cold | 1.672 to 1.861 V | leaves extracted |
-| switch stress, thick oxide (the project's own row) | at most 5.0 V | 3.00 V | ff_cold | 2.88 to 3.00 V | leaves extracted |
-| supply rejection in hold at 100 kHz (the project's own row) | at least 20 dB | 23.6 dB | ff_cold | 23.6 to 24.3 dB | leaves extracted |
-| model SFDR minus transistor SFDR at tt | at most 3 dB | 1.96 dB | tt | | model, leaves extracted |
-| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.5 dB | ss_hot | 68.5 to 70.3 dB | model |
-| model SFDR (the project's own row) | at least 62 dB | 84.5 dB | ss_hot | 84.5 to 88.2 dB | model |
+| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 82.7 dB | ss_cold | 82.7 to 109.4 dB | whole, extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.247 mV | ss_cold | 0.022 to 0.247 mV | whole, extracted |
+| SFDR at tt (stretch) | at least 70 dB | 109.4 dB | tt |  | whole, extracted |
+| held output minus input at tt | at most 5 mV | 1.68 mV | tt |  | whole, extracted |
+| SFDR | at least 62 dB | 84.4 dB | ss_cold | 84.4 to 109.0 dB | leaves extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.192 mV | ss_cold | 0.020 to 0.192 mV | leaves extracted |
+| phase margin in hold, 2 pF load | at least 55 deg | 67.1 deg | ss_cold | 67.1 to 68.9 deg | leaves extracted |
+| phase margin in track | at least 45 deg | 53.5 deg | ss_cold | 53.5 to 64.1 deg | leaves extracted |
+| offset sigma, 30 mismatch samples | at most 2 mV | 0.0087 mV | tt |  | leaves extracted |
+| output noise in hold (estimate) | at most 150 uV | 132.0 uV | ss_hot | 107.6 to 132.0 uV | leaves extracted |
+| power at tt and 2 MS/s | at most 1.2 mW | 0.740 mW | tt |  | leaves extracted |
+| held output minus input, five levels from 0.4 to 1.4 V | at most 5 mV | 1.94 mV | ff_cold | 1.40 to 1.94 mV | leaves extracted |
+| held output minus input at tt | at most 5 mV | 1.68 mV | tt |  | leaves extracted |
+| third sample after a 5 us supply ramp | at most 5 mV | 1.67 mV | ss_hot | 0.75 to 1.67 mV | leaves extracted |
+| switch stress, thin oxide (the project's own row) | at most 1.9 V | 1.885 V | ff_cold | 1.689 to 1.885 V | leaves extracted |
+| reset switch stress (the project's own row) | at most 1.9 V | 1.799 V | ff_cold | 1.633 to 1.799 V | leaves extracted |
+| switch stress, thick oxide (the project's own row) | at most 5.0 V | 3.04 V | ff_cold | 2.91 to 3.04 V | leaves extracted |
+| junction forward bias (the project's own row) | at most 0.3 V | 0.274 V | ss_cold | 0.231 to 0.274 V | leaves extracted |
+| thin oxide, inputs at the rails (the project's own row) | at most 1.9 V | 2.099 V, missed | ff_cold | 1.829 to 2.099 V | leaves extracted |
+| thick oxide, inputs at the rails (the project's own row) | at most 5.0 V | 3.52 V | ff_cold | 3.20 to 3.52 V | leaves extracted |
+| junctions, inputs at the rails (the project's own row) | at most 0.3 V | 0.278 V | ff_cold | 0.234 to 0.278 V | leaves extracted |
+| thin oxide through the supply ramp (the project's own row) | at most 1.9 V | 1.885 V | ff_cold | 1.691 to 1.885 V | leaves extracted |
+| thick oxide through the supply ramp (the project's own row) | at most 5.0 V | 3.12 V | ss_cold | 2.37 to 3.12 V | leaves extracted |
+| junctions through the supply ramp (the project's own row) | at most 0.3 V | 1.016 V, missed | ss_cold | 0.704 to 1.016 V | leaves extracted |
+| supply rejection in hold at 100 kHz (the project's own row) | at least 37 dB | 40.5 dB | ss_hot | 40.5 to 41.8 dB | leaves extracted |
+| model SFDR minus transistor SFDR at tt | at most 3 dB | 8.09 dB, missed | tt |  | model, leaves extracted |
+| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.7 dB | ss_hot | 68.7 to 70.4 dB | model |
+| model SFDR (the project's own row) | at least 62 dB | 88.3 dB | ss_hot | 88.3 to 103.3 dB | model |
 
-The step settles to 0.5 mV within 147.3 ns at every corner with the leaves
-extracted and slews at 5.35 V/us or more; with the whole track-and-hold
-extracted the step up at ss_hot takes 152.4 ns, because the metal 5 shield
-loads x. The supply rejection in hold is 40.5 to 41.8 dB at 100 kHz, 22.6 to
+The step settles to 0.5 mV within 147.6 ns at every corner with the leaves
+extracted and slews at 5.34 V/us or more; with the whole track-and-hold
+extracted the step up at ss_hot takes 152.7 ns, because the metal 5 shield
+loads x. At tt the held tone's distortion fell to -109 dBc once the reset
+switch closes at the fall of hold, and the model, whose tracking terms cannot
+yet be told apart, reads -100.9 dBc: model_agreement stands in
+signoff/pending. The supply rejection in hold is 40.5 to 41.8 dB at 100 kHz, 22.6 to
 26.0 dB at 1 MHz and 4.7 to 7.1 dB at 10 MHz (supply run, leaves extracted,
 runs/supply.md). No junction of the three switches and their drivers is
 forward-biased past 0.3 V over the range or with inputs at the rails; with
 inputs at the rails the bootstrap switches take up to 2.099 V of thin-oxide
 stress, and through the supply ramp the charge devices' junctions reach
-1.016 V (runs/junction.md); both stand in signoff/pending. The planted layout fault
+1.016 V (runs/junction.md); both stand in signoff/pending. The planted
+layout fault
 (the metal 5 shield over x tied to a hold wire in place of the vss rail) moves
-the held output at tt to 73.3 mV and is caught, and so are the two
+the held output at tt to 70.3 mV and is caught, and so are the two
 planted circuit faults (the nbias diode drawn at the class-AB replica's size,
 caught by the model's SFDR, and the sampling network's phases swapped, caught
 by function_typical). The crossings and the 30-seed mismatch run of the held
