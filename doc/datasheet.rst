@@ -144,27 +144,30 @@ track_early  250 ns    492 ns    reset switch (x to out) closed from the
 The sampling instant is the fall of track_early, 8 ns before the next hold
 edge, where the reset switch opens and fixes the charge on x. The reset switch
 is set closed by a latch at the fall of hold, while the flip switch, driven by
-hold through two more gates, still holds the capacitor bottom at out, so x,
-out and the bottom are joined before anything floats; the input switch then
-closes at the rise of track. Over the four corners (stress bench, leaves
+hold through two more gates, still holds the capacitor bottom at out, so that
+x, out and the bottom are joined before the bottom floats; the input switch
+then closes at the rise of track. Over the four corners (stress bench, leaves
 extracted, a switch counted closed while its gate is 0.5 V above the lower
 of its two terminals):
 
 =====================================  ===============
 Event                                  Delay
 =====================================  ===============
-reset switch closes after hold falls   2.0 to 4.4 ns
-flip switch opens after hold falls     2.5 to 6.7 ns
+reset switch closes after hold falls   2.0 to 4.5 ns
+flip switch opens after hold falls     2.6 to 6.7 ns
 input switch closes after track rises  1.9 to 3.7 ns
 reset switch opens after track_early   1.7 to 3.1 ns
 falls
 input switch opens after track_early   4.5 to 7.6 ns
 falls
-flip switch closes after hold rises    3.0 to 6.1 ns
+flip switch closes after hold rises    3.0 to 6.0 ns
 =====================================  ===============
 
-The 5 ns gaps between hold and track keep the flip and input switches from
-conducting together, and they must also contain the turn-off delay of the
+In the same period the flip switch opens 1.6 to 2.9 ns after the reset
+switch closes with out at 0.4 V, but within 0.35 ns of it, either way, with
+out at 1.4 V, where the unboosted reset gate takes longer to rise past out
+and the boosted flip gate falls past it sooner. The 5 ns gaps between hold
+and track keep the flip and input switches from conducting together, and they must also contain the turn-off delay of the
 bootstrap switches at ss_cold. A controller that keeps track_early high
 without a hold before it (the first period) gets the reset switch closed at
 the rise of track_early.
@@ -219,13 +222,13 @@ Figure                                 Limit       Worst        Corner
 =====================================  ==========  ===========  ========
 thin oxide, 0.4 to 1.4 V (stress)      at most     1.885 V      ff_cold
                                        1.9 V
-reset switch, 0.4 to 1.4 V (stress)    at most     1.799 V      ff_cold
+reset switch, 0.4 to 1.4 V (stress)    at most     1.876 V      ff_cold
                                        1.9 V
 thick oxide, 0.4 to 1.4 V (stress)     at most     3.04 V       ff_cold
                                        5.0 V
-junctions, 0.4 to 1.4 V (stress)       at most     0.275 V      ss_cold
+junctions, 0.4 to 1.4 V (stress)       at most     0.272 V      ss_cold
                                        0.3 V
-thin oxide, inputs at the rails        at most     2.099 V *    ff_cold
+thin oxide, inputs at the rails        at most     2.110 V *    ff_cold
 (stress_rails)                         1.9 V
 thick oxide, inputs at the rails       at most     3.52 V       ff_cold
                                        5.0 V
@@ -233,7 +236,7 @@ junctions, inputs at the rails         at most     0.278 V      ff_cold
                                        0.3 V
 thin oxide, supply ramp (powerup)      at most     1.885 V      ff_cold
                                        1.9 V
-thick oxide, supply ramp               at most     3.13 V       ss_cold
+thick oxide, supply ramp               at most     3.12 V       ss_cold
                                        5.0 V
 junctions, supply ramp                 at most     1.016 V *    ss_cold
                                        0.3 V
@@ -244,12 +247,12 @@ the misses are recorded in runs/junction.md.*
 
 Rows marked * are missed and stand in signoff/pending. With an input at a
 rail the bootstrap switches close onto a rail-to-rail step: the flip switch
-takes 2.099 V from gate to drain at ff_cold and the input switch 1.915 V from
+takes 2.110 V from gate to drain at ff_cold and the input switch 1.918 V from
 drain to source at tt, 1.84 V or less at the ss corners. Through the supply
 ramp the charge devices' p+ sources on vdd forward-bias their n-wells on the
 boost capacitor tops by 0.70 to 1.02 V while vdd is under the thick pfets'
 threshold and the tops charge through those junctions at about 1 uA; after
-the ramp, from 4.9 us on, every junction is within 0.273 V (runs/junction.md).
+the ramp, from 4.9 us on, every junction is within 0.271 V (runs/junction.md).
 
 The input's absolute maximum range is vss to vdd, held or tracked: the
 stress_rails bench shows no junction forward-biased past 0.3 V and thick
@@ -271,17 +274,17 @@ Routing over the block
 
 Node x (the top plate of Cs, the x track and channel and the pair gates)
 sets the held value: each femtofarad from x to a phase moves the held output
-by about 0.55 mV (coupling run, schematic). The block draws its own metal 5
+by about 0.54 mV (coupling run, schematic). The block draws its own metal 5
 plate on vss over Cs, the x track and channel, and the input pair with its
 C_NM, and a strap from it over the reset switch drain to the vss rail. In the
-block's coordinates the plate covers x = 961.3 to 1073.3 um and y = 84.5 to
-105.8 um, and reaches down to y = 73.6 um from x = 1040.0 um. The strap runs
-from x = 1035.5 to 1040.0 um down to y = 1 um.
+block's coordinates the plate covers x = 962.8 to 1074.8 um and y = 84.5 to
+105.8 um, and reaches down to y = 73.6 um from x = 1041.5 um. The strap runs
+from x = 1037.0 to 1041.5 um down to y = 1 um.
 
 Chip-level wiring must keep to these rules:
 
 - Metal 1 to metal 4 belong to the block over its whole outline
-  (1438.9 x 165.4 um), and no chip-level wire may cross it on them.
+  (1440.4 x 165.4 um), and no chip-level wire may cross it on them.
 - Metal 5 over the plate and its strap belongs to the block. A chip-level
   metal 5 wire keeps the kit's metal 5 spacing of 1.6 um from both, and
   nothing but vss may be joined to them.
@@ -308,42 +311,42 @@ is an estimate from .noise.
 ==========================================  ================  =========  ========  ================  ==================
 Row                                         Limit             Worst      Corner    Source            Bench
 ==========================================  ================  =========  ========  ================  ==================
-SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    82.7 dB    ss_cold   whole extracted   tone
-SFDR at tt (stretch)                        at least 70 dB    109.4 dB   tt        whole extracted   tone
-Settling error at 180 ns                    at most 0.5 mV    0.247 mV   ss_cold   whole extracted   step
-Held output minus input at tt               at most 5 mV      1.68 mV    tt        whole extracted   function
-SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    84.4 dB    ss_cold   leaves extracted  tone
-SFDR at tt (stretch)                        at least 70 dB    109.0 dB   tt        leaves extracted  tone
-Settling error at 180 ns                    at most 0.5 mV    0.192 mV   ss_cold   leaves extracted  step
+SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    87.8 dB    ss_cold   whole extracted   tone
+SFDR at tt (stretch)                        at least 70 dB    107.0 dB   tt        whole extracted   tone
+Settling error at 180 ns                    at most 0.5 mV    0.036 mV   ss_cold   whole extracted   step
+Held output minus input at tt               at most 5 mV      1.73 mV    tt        whole extracted   function
+SFDR, 468.75 kHz, 1 Vpp, 64 points          at least 62 dB    87.8 dB    ss_cold   leaves extracted  tone
+SFDR at tt (stretch)                        at least 70 dB    107.7 dB   tt        leaves extracted  tone
+Settling error at 180 ns                    at most 0.5 mV    0.040 mV   ss_cold   leaves extracted  step
 Phase margin in hold, 2 pF load             at least 55 deg   67.1 deg   ss_cold   leaves extracted  loop_hold
-Phase margin in track                       at least 45 deg   53.5 deg   ss_cold   leaves extracted  loop_track
-Offset sigma, 30 samples                    at most 2 mV      0.0087 mV  tt        leaves extracted  offset
-Output noise in hold (estimate)             at most 150 uV    132.0 uV   ss_hot    leaves extracted  noise
-Power at 2 MS/s                             at most 1.2 mW    0.740 mW   tt        leaves extracted  power
-Held output minus input, five levels        at most 5 mV      1.94 mV    ff_cold   leaves extracted  function
-Held output minus input at tt               at most 5 mV      1.68 mV    tt        leaves extracted  function
-Third sample after a 5 us supply ramp       at most 5 mV      1.67 mV    ss_hot    leaves extracted  startup
+Phase margin in track                       at least 45 deg   58.2 deg   ss_cold   leaves extracted  loop_track
+Offset sigma, 30 samples                    at most 2 mV      0.013 mV   tt        leaves extracted  offset
+Output noise in hold (estimate)             at most 150 uV    131.8 uV   ss_hot    leaves extracted  noise
+Power at 2 MS/s                             at most 1.2 mW    0.734 mW   tt        leaves extracted  power
+Held output minus input, five levels        at most 5 mV      2.02 mV    ff_cold   leaves extracted  function
+Held output minus input at tt               at most 5 mV      1.73 mV    tt        leaves extracted  function
+Third sample after a 5 us supply ramp       at most 5 mV      1.68 mV    ss_hot    leaves extracted  startup
 Switch stress, thin oxide (own row)         at most 1.9 V     1.885 V    ff_cold   leaves extracted  stress
-Reset switch stress (own row)               at most 1.9 V     1.799 V    ff_cold   leaves extracted  stress
+Reset switch stress (own row)               at most 1.9 V     1.876 V    ff_cold   leaves extracted  stress
 Switch stress, thick oxide (own row)        at most 5.0 V     3.04 V     ff_cold   leaves extracted  stress
-Junction forward bias (own row)             at most 0.3 V     0.274 V    ss_cold   leaves extracted  stress
-Thin oxide, inputs at rails (own row)       at most 1.9 V     2.099 V *  ff_cold   leaves extracted  stress_rails
+Junction forward bias (own row)             at most 0.3 V     0.272 V    ss_cold   leaves extracted  stress
+Thin oxide, inputs at rails (own row)       at most 1.9 V     2.110 V *  ff_cold   leaves extracted  stress_rails
 Thick oxide, inputs at rails (own row)      at most 5.0 V     3.52 V     ff_cold   leaves extracted  stress_rails
 Junctions, inputs at rails (own row)        at most 0.3 V     0.278 V    ff_cold   leaves extracted  stress_rails
 Thin oxide, supply ramp (own row)           at most 1.9 V     1.885 V    ff_cold   leaves extracted  powerup
 Thick oxide, supply ramp (own row)          at most 5.0 V     3.12 V     ss_cold   leaves extracted  powerup
 Junctions, supply ramp (own row)            at most 0.3 V     1.016 V *  ss_cold   leaves extracted  powerup
 Supply rejection at 100 kHz (own row)       at least 37 dB    40.5 dB    ss_hot    leaves extracted  supply
-Model SFDR minus transistor SFDR at tt      at most 3 dB      8.09 dB *  tt        model             model_check
+Model SFDR minus transistor SFDR at tt      at most 3 dB      7.05 dB *  tt        model             model_check
 Model SNDR, 1024 points, noise (stretch)    at least 64 dB    68.7 dB    ss_hot    model             model
-Model SFDR (the project's own row)          at least 62 dB    88.3 dB    ss_hot    model             model
+Model SFDR (the project's own row)          at least 62 dB    90.4 dB    ss_cold   model             model
 ==========================================  ================  =========  ========  ================  ==================
 
 Rows marked * are missed and stand in signoff/pending.
 
-The step settles to 0.5 mV within 147.6 ns at every corner and slews at
+The step settles to 0.5 mV within 147.1 ns at every corner and slews at
 5.34 V/us or more (step bench, leaves extracted); with the whole
-track-and-hold extracted the step up at ss_hot takes 152.7 ns. The open items
+track-and-hold extracted the step up at ss_hot takes 151.9 ns. The open items
 are listed in signoff/pending: the slew rate of 10 V/us, the wiring budgets
 of the drawn layout, the model's second harmonic at 968.75 kHz, the model's
 poles and zero, which come from a fit to the ac response because ngspice's
@@ -353,7 +356,7 @@ reference pin and power-down, the identification of the model's terms and
 the iref range), the supply rejection at 1 MHz, the thin-oxide stress of the
 bootstrap switches with inputs at the rails, the junctions through the supply
 ramp, and the model's agreement with the transistors at tt, where their
-distortion fell to -109 dBc with the reset switch closing at the fall of
+distortion fell to -107.7 dBc with the reset switch closing at the fall of
 hold.
 
 Supply rejection
@@ -399,21 +402,21 @@ Each picture is drawn by a script under doc/plots/ from its own simulation
 
 *Held tone and its spectrum at ss_cold, the corner of the lowest SFDR, with
 the whole track-and-hold extracted (doc/plots/tone_ss_cold.py, tone bench of
-signoff/trackhold.toml): 82.9 dB, set by HD2.*
+signoff/trackhold.toml): 87.8 dB, set by HD2.*
 
 .. image:: step_ss_hot.png
    :alt: full-scale step at ss_hot
 
 *Output minus its final value after the full-scale step up and down at
-ss_hot, leaves extracted (doc/plots/step_ss_hot.py, step bench): 0.115 mV
-(up) and 0.095 mV (down) at 180 ns, inside 0.5 mV after 147.5 and 128.9 ns.*
+ss_hot, leaves extracted (doc/plots/step_ss_hot.py, step bench): 0.002 mV
+(up) and 0.014 mV (down) at 180 ns, inside 0.5 mV after 147.1 and 131.5 ns.*
 
 .. image:: loop_hold.png
    :alt: hold loop gain and phase at the four corners
 
 *Hold loop gain and phase with out at 0.9 V at the four corners, leaves
 extracted (doc/plots/loop_hold.py, runs/decks/plot_loop_hold.sp): crossover
-7.1 MHz (ss_hot) to 10.8 MHz (ff_cold), phase margin 67.9 to 69.7 deg.*
+7.1 MHz (ss_hot) to 10.8 MHz (ff_cold), phase margin 67.5 to 69.3 deg.*
 
 .. image:: cnm.png
    :alt: capacitance at x, hold phase margin and settling error against C_NM
@@ -491,21 +494,22 @@ up to twice the loop's -3 dB frequency.
 Corner   Poles      Q      RHP zero   Hold PM     Slew up/down  Noise        Model
          (MHz)             (MHz)      at 0.9 V    (V/us)        (uV)         SFDR (dB)
 =======  =========  =====  =========  ==========  ============  ===========  =========
-tt       19.3       0.58   47.1       67.7 deg    5.97 / 6.21   123.0        100.9
-ss_hot   15.6       0.57   36.5       67.8 deg    5.34 / 5.63   132.0        88.3
-ff_cold  23.9       0.56   63.1       68.9 deg    6.56 / 6.82   114.5        103.3
-ss_cold  20.1       0.60   49.7       67.1 deg    5.41 / 5.63   107.6        89.3
+tt       19.3       0.58   47.1       67.7 deg    5.97 / 6.21   122.9        100.6
+ss_hot   15.6       0.57   36.5       67.8 deg    5.34 / 5.63   131.8        90.6
+ff_cold  23.9       0.56   63.1       68.9 deg    6.56 / 6.82   114.5        102.9
+ss_cold  20.1       0.60   49.7       67.1 deg    5.41 / 5.63   106.8        90.4
 =======  =========  =====  =========  ==========  ============  ===========  =========
 
-The model is compared with the transistors at tt only, where its second
-harmonic reads -100.9 dBc against the tone bench's -109.0 dBc: 8.1 dB apart,
-a miss of model_agreement that stands in signoff/pending. Since the reset
-switch closes at the fall of hold the transistors' distortion at tt is of a
-few microvolts, and there the model's second harmonic comes from its tracking
+The model is compared with the transistors at tt only, where its SFDR is
+100.6 dB (second harmonic) against the tone bench's 107.7 dB (third harmonic
+at -107.7 dBc, second at -112.5 dBc): 7.0 dB apart, a miss of
+model_agreement that stands in signoff/pending. Since the reset switch closes
+at the fall of hold the transistors' distortion at tt is of a few
+microvolts, and there the model's second harmonic comes from its tracking
 terms, which a fit on one tone at one amplitude cannot tell apart (W4 of the
-design review). At the other corners the model's SFDR lies 4.0 dB under the
-transistors' at ss_hot (88.3 against 92.3 dB) and 4.9 dB above at ss_cold
-(89.3 against 84.4 dB), model and tone benches of the same sign-off run. At
+design review). At the other corners the model's SFDR lies 4.2 dB under the
+transistors' at ss_hot (90.6 against 94.8 dB) and 2.6 dB above at ss_cold
+(90.4 against 87.8 dB), model and tone benches of the same sign-off run. At
 968.75 kHz it was compared only on the earlier switches (runs/r3.md). Until
 those terms are fitted, chip-level results must take distortion from the
 transistors; the model serves for timing, settling, noise and the function of
@@ -599,8 +603,8 @@ Settling at ss_hot
 ~~~~~~~~~~~~~~~~~~
 
 The hold step at ss_hot is slew limited. With the leaves extracted it slews at
-5.34 V/us up and 5.63 V/us down and settles to 0.5 mV in 147.6 ns up and
-131.8 ns down (step bench in the sign-off run; row V8 of the design review). Because the hold noise is fixed
+5.34 V/us up and 5.63 V/us down and settles to 0.5 mV in 147.1 ns up and
+131.5 ns down (step bench in the sign-off run; row V8 of the design review). Because the hold noise is fixed
 by the Miller capacitance, only the tail current can raise the slew rate.
 Three recorded variants (an 80 uA tail, the same with 6 pF Miller
 capacitors, a doubled first stage) each cost noise or phase margin, and the

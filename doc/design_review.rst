@@ -42,8 +42,8 @@ extracted flat).
        low-threshold gate is off at ss, -40 C.
      - The reset switch is a bootstrapped 5/0.15 um nfet (W1 gives its drive).
        Its injection is signal independent.
-     - function row (extracted leaves): 1.40 to 1.94 mV over the corners
-       (limit 5 mV). offset row: 0.0087 mV sigma over 30 samples. loop_track
+     - function row (extracted leaves): 1.36 to 2.02 mV over the corners
+       (limit 5 mV). offset row: 0.013 mV sigma over 30 samples. loop_track
        prints the reset switch at 154 to 589 ohm. The crossings
        (runs/crossings.md) and the 30 mismatch seeds at ss_hot and ff_cold
        (runs/mismatch.md) were recorded with the earlier 2.5/0.15 um reset
@@ -74,8 +74,8 @@ extracted flat).
        summing mirror, no nulling resistors, filtered bias lines. The noise
        bench sums only the op-amp's devices in each phase and prints its three
        terms.
-     - noise row (extracted leaves): 132.0 uV at ss_hot, the worst corner,
-       107.6 uV at ss_cold. The Miller sweep of runs/noise.md (schematic, as
+     - noise row (extracted leaves): 131.8 uV at ss_hot, the worst corner,
+       106.8 uV at ss_cold. The Miller sweep of runs/noise.md (schematic, as
        recorded with the first cut) found 350 and 251 uV at ss_hot for 1 and
        1.5 pF each, and a hold noise power ratio of 1.79 from 2 to 3 pF
        against 1.50 for a pure 1/Cm law.
@@ -163,8 +163,8 @@ extracted flat).
      - Four in-phase SFDR terms at -70 dBc sum to -58 dBc.
      - The tone bench prints every harmonic bin. The four terms were not
        separated; their sum is judged by the sfdr row.
-     - sfdr row (extracted leaves): 84.4 dB at ss_cold, worst of the four
-       corners; sfdr_extracted (whole, extracted): 82.7 dB at ss_cold. HD2 sets
+     - sfdr row (extracted leaves): 87.8 dB at ss_cold, worst of the four
+       corners; sfdr_extracted (whole, extracted): 87.8 dB at ss_cold. HD2 sets
        both. The tone bench runs at reltol 1e-4, because at the default the
        held values carried tens of microvolts of solver error. The hold loop gain at 1 kHz is 77 to 81 dB over the corners and
        the three output levels.
@@ -178,7 +178,7 @@ extracted flat).
        rise from the bottom edge in other channels, and out returns along the
        top edge.
      - Coupling run (runs/coupling.md, schematic): 10 fF from x to hold moves
-       the function error at tt from 1.72 to 7.25 mV. Wiring run
+       the function error at tt from 1.80 to 7.17 mV. Wiring run
        (runs/wiring.md, extracted): x couples 0.05 fF to track_early and
        nothing to track and hold. The planted layout fault (the metal 5
        shield over x tied to a hold wire, W7) is caught by
@@ -220,7 +220,7 @@ extracted flat).
      - Noise at ss_hot 144.6 uV, 3.6 % under the limit.
      - 90/1 um pair for flicker noise, 4 pF on pcas and ncas, output stage at
        about 140 uA, whose higher second pole lowers the noise peaking.
-     - noise row (extracted leaves): 132.0 uV at ss_hot and 107.6 to 132.0 uV
+     - noise row (extracted leaves): 131.8 uV at ss_hot and 106.8 to 131.8 uV
        over the corners, 12 % under the limit. With Magic's double count of the
        MIM plates removed (W6) ss_hot reads 135.9 uV, 9.4 % under it.
    * - V3
@@ -247,7 +247,7 @@ extracted flat).
      - Two MIM capacitors in sampling_network are under the 2 um minimum.
      - Both grew to 2 x 2 um; the reset gate's fall moved by under 0.03 ns.
      - DRC of sampling_network passes; function and startup rows met at every
-       corner with the leaves extracted (1.94 and 1.67 mV worst).
+       corner with the leaves extracted (2.02 and 1.68 mV worst).
    * - V6
      - low
      - The read instant of 240 ns is stated nowhere, and SFDR depends on it.
@@ -255,9 +255,9 @@ extracted flat).
        instant, 240 ns after the hold edge and 5 ns before hold falls, and
        plots SFDR against the read instant at ss_hot.
      - Read-instant run (runs/read_instant.md, leaves extracted, one tone run
-       at ss_hot sampled again, recorded with the earlier switches): SFDR
-       82.4 dB at 180 ns, 83.9 dB at 210 ns and 84.0 dB at 240 ns; 80.2 dB
-       at 170 ns. The 4 dB drop seen on the first cut at 180 ns was 1.6 dB.
+       at ss_hot sampled again): SFDR 95.5 dB at 180 ns, 94.3 dB at 210 ns
+       and 94.8 dB at 240 ns; 89.4 dB at 170 ns. The 4 dB drop seen on the
+       first cut at 180 ns is gone.
    * - V7
      - low
      - doc/class_ab.rst gives 2.5 pF Miller capacitors and a 0.5 pF filter.
@@ -296,9 +296,10 @@ extracted flat).
        boost capacitors stay thin or MIM. J1, J2 and J7 give the turn-off,
        the power-on state and the rails.
      - stress rows (stress bench, leaves extracted): thin oxide at most
-       1.885 V over the four corners, the reset switch at most 1.799 V
-       (ff_cold), thick oxide at most 3.04 V; function 1.94 mV worst (ff_cold),
-       offset 0.0087 mV sigma; track margin @TRACK@. The attempts on the bootstrap switches are in
+       1.885 V over the four corners, the reset switch at most 1.876 V
+       (ff_cold), thick oxide at most 3.04 V; function 2.02 mV worst (ff_cold),
+       offset 0.013 mV sigma; track margin 58.2 deg worst (ss_cold).
+       The attempts on the bootstrap switches are in
        runs/stress.md (recorded before the reset switch was redesigned) and
        those on the reset switch in doc/failures.rst and runs/junction.md.
    * - W2
@@ -375,9 +376,9 @@ extracted flat).
        bench prints junction_v, the largest forward bias of any source,
        drain or n-well of the three switches and their drivers, and the
        junction row holds it to 0.3 V.
-     - stress bench (leaves extracted): junction 0.232 to 0.275 V over the
+     - stress bench (leaves extracted): junction 0.210 to 0.272 V over the
        four corners, worst at ss_cold (reset_e's inverter drain); thin oxide
-       at most 1.885 V, reset switch 1.799 V, thick oxide 3.04 V (ff_cold).
+       at most 1.885 V, reset switch 1.876 V, thick oxide 3.04 V (ff_cold).
        reset_resistance 714 ohm at ss_cold against 1000 (sampling network,
        extracted).
    * - J2
@@ -385,8 +386,8 @@ extracted flat).
      - A supply ramp with the phases low left out at vdd, and the first hold
        put the flip switch at 1.96 V; neither the stress bench nor the
        startup bench judged it.
-     - A power-on state: an idle detector (a thick pfet of l = 10 um into
-       1 pF, discharged by hold and track_early) holds the reset gate at vdd
+     - A power-on state: an idle detector (a thick pfet of l = 3 um into
+       0.2 pF, discharged by hold and track_early) holds the reset gate at vdd
        without boost, keeps the pull-down off and clears the phase latch, so
        out stays near x. The powerup bench (5 us ramp with every phase low,
        then three periods) has rows of its own for stress, thick oxide and
@@ -395,7 +396,7 @@ extracted flat).
        (ff_cold), thick oxide at most 3.13 V. Junctions: 0.70 to 1.02 V
        during the ramp, while vdd is under the thick pfets' threshold and the
        boost capacitor tops charge through the junctions of their charge
-       devices; within 0.273 V after it, from 4.9 us
+       devices; within 0.271 V after it, from 4.9 us
        on (runs/junction.md). Three attempts
        recorded; listed as powerup_junction in signoff/pending.
    * - J3
@@ -418,10 +419,10 @@ extracted flat).
        reset switch's out and x wiring leave it on opposite sides, with vss
        between them.
      - coupling run (runs/coupling.md, whole extracted, tt): 0.91 fF from out
-       to x, slope -0.447 mV/V, -0.015 mV/V with those capacitors deleted;
-       function error 1.684 mV at tt. function and function_typical rows
-       (leaves extracted) with 0.4 V judged: 1.40 to 1.94 mV over the
-       corners, 1.68 mV at tt.
+       to x, slope -0.456 mV/V, -0.018 mV/V with those capacitors deleted;
+       function error 1.725 mV at tt. function and function_typical rows
+       (leaves extracted) with 0.4 V judged: 1.36 to 2.02 mV over the
+       corners, 1.73 mV at tt.
    * - J5
      - medium
      - Supply rejection in hold was 23.6 dB at 100 kHz and 21 dB at 1 MHz,
@@ -440,22 +441,27 @@ extracted flat).
    * - J6
      - low
      - A clean clone's CI took 28 min, the stress bench 390 s a corner.
-     - The stress deck runs 1.55 us (two holds at each end of the range) and
-       saves only the nets that its figures read, from a card that
+     - The stress deck runs 1.55 us (two holds at each end of the range) at
+       steps of at most 50 ps and saves only the nets that its figures read, from a card that
        benches/post/stress.py writes from the cells and a test compares;
        the stress_rails and powerup benches judge the rails and the ramp.
-     - README, CI paragraph: @CI@.
+     - README, CI paragraph: 28 minutes before, 41.6 minutes with the two
+       new benches at steps of 20 ps, 34.8 minutes at 50 ps (stress bench
+       126 to 141 s a corner); the tone bench, 571 to 756 s a corner at
+       reltol 1e-4, now sets the time.
    * - J7
      - medium
      - With an input below 0.4 V the reset switch closed onto the held output
        with 1.93 V from gate to source at ff_cold.
      - The reset switch's boost is limited by out less an lvt threshold, so
        a held output low in the range or at a rail gets none, and it closes
-       at the fall of hold while the flip switch holds the bottom, so nothing
-       floats. The datasheet states vss to vdd as the input's absolute
-       maximum range.
+       at the fall of hold while the flip switch holds the bottom. With out
+       held at vdd the switch, driven to vdd and not yet boosted, cannot
+       pull x all the way up before the flip switch opens, and the floating
+       bottom then rises over vdd. The datasheet states vss to vdd as the
+       input's absolute maximum range.
      - stress_rails bench (leaves extracted): junctions within 0.278 V and
-       thick oxide within 3.52 V at every corner; the reset switch 1.971 V
-       and the bootstrap switches up to 2.099 V (flip switch, ff_cold) and
-       1.915 V (input switch, tt) as they close onto a rail-to-rail step.
+       thick oxide within 3.52 V at every corner; the reset switch 1.976 V
+       and the bootstrap switches up to 2.110 V (flip switch, ff_cold) and
+       1.918 V (input switch, tt) as they close onto a rail-to-rail step.
        Listed as stress_rails in signoff/pending.

@@ -468,7 +468,7 @@ this capacitance beside Cs with no charge from track, so it lowers the gain by
 its ratio to Cs. x now leaves the top end of its stripe, and out leaves the
 bottom ends of the outer stripes and rises left of the body stub, so the x
 stub crosses no out wiring and vss runs between them. The coupling run
-(runs/coupling.md, whole extracted, tt) gives 0.91 fF and -0.45 mV/V, and
+(runs/coupling.md, whole extracted, tt) gives 0.91 fF and -0.46 mV/V, and
 -0.02 mV/V with the capacitors between out and x deleted. About 0.77 fF of
 what is left lies between the stripes that the kit's generator draws (Magic's
 extraction of the lone device, not kept under runs/).
@@ -544,7 +544,10 @@ With a held output at vss it pulled x down to out, and the bottom followed to
 the off switches took 2.2 to 2.4 V across their gate oxide (stress_rails
 bench, schematic, ff_cold). The switch now closes at the fall of hold, set by
 a latch, while the flip switch still holds the bottom at out, so x, out and
-the bottom join before anything floats. Two faults followed:
+the bottom join before the bottom floats, over the range. With out held at
+vdd the unboosted switch still cannot pull x up to out in time, and the
+bottom rises over vdd once the flip switch opens (stress_rails row, in
+signoff/pending). Two faults followed:
 
 - The first drive window ran from the gate's own turn-on to reset_e, a single
   gate delay once both came from reset_b, and the gate rose to 0.13 V. The
@@ -597,10 +600,10 @@ source (tests/test_stress.py).
 Power-on state at ss_cold
 -------------------------
 
-The idle detector charged its 1 pF through a thick pfet 10 um long, which at
+The idle detector charged its 0.2 pF through a thick pfet 10 um long, which at
 ss, -40 C conducts only once vdd passes about 1.2 V, so idle never rose
 within the 5 us ramp. The phase latch and reset_b were left between the rails,
 reset_charge half on, and the reset boost capacitor's top sat 0.62 V under
 its vdd source after the ramp (powerup bench, leaves extracted, judged from
 4.9 us). The charge device is 3 um long: idle rises at about 4.4 us at ss_cold
-and every junction is within 0.273 V after the ramp.
+and every junction is within 0.271 V after the ramp (runs/junction.md).

@@ -22,10 +22,15 @@ AT_TRACK = [
 ]
 # reset switch closing at the fall of hold, flip switch on hold without the delay
 AT_HOLD = [("sampling_network.spice", r"^xflip out bottom flip_hold ", "xflip out bottom hold ")]
+# a thick pfet beside the reset switch, on while reset_b is low, so that x joins a held output at vdd
+# before the flip switch opens
+BESIDE = [("sampling_network.spice", r"^(xreset out reset_gate x vss .*)$",
+           r"\1\nxreset_p out reset_b x vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58")]
 RAILS_ATTEMPTS = {
     "reset switch closed at the rise of track_early": AT_TRACK,
     "reset switch closed at the fall of hold, flip switch on hold": AT_HOLD,
     "reset switch closed at the fall of hold, flip switch on the delayed hold (as drawn)": [],
+    "as drawn, with a thick pfet beside the reset switch on reset_b": BESIDE,
 }
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58"

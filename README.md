@@ -29,7 +29,7 @@ highest supply.
 | Cell | Contents | Drawn size (um) |
 |---|---|---|
 | bootstrap_switch | 114 ohm series poly and a 96/0.15 um boosted nfet (103 to 148 ohm over corners, drawn), 3.05 pF boost capacitor bled under vdd, ordered turn-off, phase logic and drivers on thick oxide | 279 x 69 |
-| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), 5/0.15 um reset switch (x to out) closed by a phase latch from the fall of hold to the fall of track_early, driven to vdd and boosted from a 1 pF capacitor to about vdd plus the lower of 0.24 vdd and out less an lvt threshold, a power-on state that holds it closed while the phases stay low, flip switch (a bootstrap_switch subcell) on hold delayed by two gates, 4 pF vcm decoupling, thick-oxide phase logic | 737 x 103 |
+| sampling_network | Cs (four 0.5 pF MIM units, 2.1 pF extracted at tt by the model bench), 5/0.15 um reset switch (x to out) closed by a phase latch from the fall of hold to the fall of track_early, driven to vdd and boosted from a 1 pF capacitor to about vdd plus the lower of 0.24 vdd and out less an lvt threshold, a power-on state that holds it closed while the phases stay low, flip switch (a bootstrap_switch subcell) on hold delayed by two gates, 4 pF vcm decoupling, thick-oxide phase logic | 738 x 103 |
 | input_stage | 90/1 um NMOS pair in common centroid, 70 uA tail, 80 uA folding sources, 10 kohm drain resistors and the negative Miller capacitors (98 fF each) | 53 x 30 |
 | output_stage | 96/0.5 um folded cascodes, degenerated summing mirror, floating class-AB nfet, minimum-current comparator, 550/0.16 um pfet and 180/1 um nfet outputs at about 140 uA, two 5 pF Miller capacitors of four units each | 132 x 84 |
 | bias_network | class-AB reference stack on the iref pin, pfet bias, pcas from its replica through a low-pass of two 0.5/20 um nfets into 4 pF to vss, ncas, bias decoupling | 173 x 97 |
@@ -59,51 +59,51 @@ Noise is an estimate from .noise.
 
 | Row | Limit | Worst | Corner of the worst | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 82.7 dB | ss_cold | 82.7 to 109.4 dB | whole, extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.247 mV | ss_cold | 0.022 to 0.247 mV | whole, extracted |
-| SFDR at tt (stretch) | at least 70 dB | 109.4 dB | tt |  | whole, extracted |
-| held output minus input at tt | at most 5 mV | 1.68 mV | tt |  | whole, extracted |
-| SFDR | at least 62 dB | 84.4 dB | ss_cold | 84.4 to 109.0 dB | leaves extracted |
-| settling error 180 ns after the hold edge | at most 0.5 mV | 0.192 mV | ss_cold | 0.020 to 0.192 mV | leaves extracted |
+| SFDR, 468.75 kHz, 1 Vpp, 64 points | at least 62 dB | 87.8 dB | ss_cold | 87.8 to 107.0 dB | whole, extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.036 mV | ss_cold | 0.019 to 0.036 mV | whole, extracted |
+| SFDR at tt (stretch) | at least 70 dB | 107.0 dB | tt |  | whole, extracted |
+| held output minus input at tt | at most 5 mV | 1.73 mV | tt |  | whole, extracted |
+| SFDR | at least 62 dB | 87.8 dB | ss_cold | 87.8 to 107.7 dB | leaves extracted |
+| settling error 180 ns after the hold edge | at most 0.5 mV | 0.040 mV | ss_cold | 0.014 to 0.040 mV | leaves extracted |
 | phase margin in hold, 2 pF load | at least 55 deg | 67.1 deg | ss_cold | 67.1 to 68.9 deg | leaves extracted |
-| phase margin in track | at least 45 deg | 53.5 deg | ss_cold | 53.5 to 64.1 deg | leaves extracted |
-| offset sigma, 30 mismatch samples | at most 2 mV | 0.0087 mV | tt |  | leaves extracted |
-| output noise in hold (estimate) | at most 150 uV | 132.0 uV | ss_hot | 107.6 to 132.0 uV | leaves extracted |
-| power at tt and 2 MS/s | at most 1.2 mW | 0.740 mW | tt |  | leaves extracted |
-| held output minus input, five levels from 0.4 to 1.4 V | at most 5 mV | 1.94 mV | ff_cold | 1.40 to 1.94 mV | leaves extracted |
-| held output minus input at tt | at most 5 mV | 1.68 mV | tt |  | leaves extracted |
-| third sample after a 5 us supply ramp | at most 5 mV | 1.67 mV | ss_hot | 0.75 to 1.67 mV | leaves extracted |
+| phase margin in track | at least 45 deg | 58.2 deg | ss_cold | 58.2 to 64.4 deg | leaves extracted |
+| offset sigma, 30 mismatch samples | at most 2 mV | 0.013 mV | tt |  | leaves extracted |
+| output noise in hold (estimate) | at most 150 uV | 131.8 uV | ss_hot | 106.8 to 131.8 uV | leaves extracted |
+| power at tt and 2 MS/s | at most 1.2 mW | 0.734 mW | tt |  | leaves extracted |
+| held output minus input, five levels from 0.4 to 1.4 V | at most 5 mV | 2.02 mV | ff_cold | 1.36 to 2.02 mV | leaves extracted |
+| held output minus input at tt | at most 5 mV | 1.73 mV | tt |  | leaves extracted |
+| third sample after a 5 us supply ramp | at most 5 mV | 1.68 mV | ss_hot | 0.82 to 1.68 mV | leaves extracted |
 | switch stress, thin oxide (the project's own row) | at most 1.9 V | 1.885 V | ff_cold | 1.689 to 1.885 V | leaves extracted |
-| reset switch stress (the project's own row) | at most 1.9 V | 1.799 V | ff_cold | 1.633 to 1.799 V | leaves extracted |
+| reset switch stress (the project's own row) | at most 1.9 V | 1.876 V | ff_cold | 1.686 to 1.876 V | leaves extracted |
 | switch stress, thick oxide (the project's own row) | at most 5.0 V | 3.04 V | ff_cold | 2.91 to 3.04 V | leaves extracted |
-| junction forward bias (the project's own row) | at most 0.3 V | 0.274 V | ss_cold | 0.231 to 0.274 V | leaves extracted |
-| thin oxide, inputs at the rails (the project's own row) | at most 1.9 V | 2.099 V, missed | ff_cold | 1.829 to 2.099 V | leaves extracted |
+| junction forward bias (the project's own row) | at most 0.3 V | 0.272 V | ss_cold | 0.210 to 0.272 V | leaves extracted |
+| thin oxide, inputs at the rails (the project's own row) | at most 1.9 V | 2.110 V, missed | ff_cold | 1.827 to 2.110 V | leaves extracted |
 | thick oxide, inputs at the rails (the project's own row) | at most 5.0 V | 3.52 V | ff_cold | 3.20 to 3.52 V | leaves extracted |
-| junctions, inputs at the rails (the project's own row) | at most 0.3 V | 0.278 V | ff_cold | 0.234 to 0.278 V | leaves extracted |
+| junctions, inputs at the rails (the project's own row) | at most 0.3 V | 0.278 V | ff_cold | 0.219 to 0.278 V | leaves extracted |
 | thin oxide through the supply ramp (the project's own row) | at most 1.9 V | 1.885 V | ff_cold | 1.691 to 1.885 V | leaves extracted |
 | thick oxide through the supply ramp (the project's own row) | at most 5.0 V | 3.12 V | ss_cold | 2.37 to 3.12 V | leaves extracted |
 | junctions through the supply ramp (the project's own row) | at most 0.3 V | 1.016 V, missed | ss_cold | 0.704 to 1.016 V | leaves extracted |
 | supply rejection in hold at 100 kHz (the project's own row) | at least 37 dB | 40.5 dB | ss_hot | 40.5 to 41.8 dB | leaves extracted |
-| model SFDR minus transistor SFDR at tt | at most 3 dB | 8.09 dB, missed | tt |  | model, leaves extracted |
-| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.7 dB | ss_hot | 68.7 to 70.4 dB | model |
-| model SFDR (the project's own row) | at least 62 dB | 88.3 dB | ss_hot | 88.3 to 103.3 dB | model |
+| model SFDR minus transistor SFDR at tt | at most 3 dB | 7.05 dB, missed | tt |  | model, leaves extracted |
+| model SNDR, 1024 points with noise (stretch) | at least 64 dB | 68.7 dB | ss_hot | 68.7 to 70.5 dB | model |
+| model SFDR (the project's own row) | at least 62 dB | 90.4 dB | ss_cold | 90.4 to 102.9 dB | model |
 
-The step settles to 0.5 mV within 147.6 ns at every corner with the leaves
+The step settles to 0.5 mV within 147.1 ns at every corner with the leaves
 extracted and slews at 5.34 V/us or more; with the whole track-and-hold
-extracted the step up at ss_hot takes 152.7 ns, because the metal 5 shield
-loads x. At tt the held tone's distortion fell to -109 dBc once the reset
+extracted the step up at ss_hot takes 151.9 ns, because the metal 5 shield
+loads x. At tt the held tone's distortion fell to -107.7 dBc once the reset
 switch closes at the fall of hold, and the model, whose tracking terms cannot
-yet be told apart, reads -100.9 dBc: model_agreement stands in
+yet be told apart, reads -100.6 dBc: model_agreement stands in
 signoff/pending. The supply rejection in hold is 40.5 to 41.8 dB at 100 kHz, 22.6 to
 26.0 dB at 1 MHz and 4.7 to 7.1 dB at 10 MHz (supply run, leaves extracted,
 runs/supply.md). No junction of the three switches and their drivers is
 forward-biased past 0.3 V over the range or with inputs at the rails; with
-inputs at the rails the bootstrap switches take up to 2.099 V of thin-oxide
+inputs at the rails the bootstrap switches take up to 2.110 V of thin-oxide
 stress, and through the supply ramp the charge devices' junctions reach
 1.016 V (runs/junction.md); both stand in signoff/pending. The planted
 layout fault
 (the metal 5 shield over x tied to a hold wire in place of the vss rail) moves
-the held output at tt to 70.3 mV and is caught, and so are the two
+the held output at tt to 70.2 mV and is caught, and so are the two
 planted circuit faults (the nbias diode drawn at the class-AB replica's size,
 caught by the model's SFDR, and the sampling network's phases swapped, caught
 by function_typical). The crossings and the 30-seed mismatch run of the held
@@ -135,9 +135,18 @@ stress, supply).
 runs/. `make char` prints the gm/ID look-up of the kit's devices.
 
 The real-number model is model/trackhold.sv; doc/datasheet.rst describes its
-equations and the runs that fit it at each corner. The last clean-clone run of
-.ci/run (commit 084074f) took 31 minutes of wall time and about 200 CPU-minutes
-on 8 cores, with every configuration at SIGNOFF PASS.
+equations and the runs that fit it at each corner. Before the stress benches were reworked a
+clean clone's .ci/run took 28 minutes on 8 cores, the stress bench about
+390 s a corner. The stress bench now runs 1.55 us and saves only the nets
+that its figures read, but two benches joined it, stress_rails (2.05 us) and
+powerup (6.55 us), and with steps of at most 20 ps the clean clone took
+41.6 minutes (stress 392 to 400 s a corner). At most 50 ps, which moved the
+stress figures by 1.8 mV or less at ff_cold and ss_cold, brought the stress
+bench to 126 to 141 s a corner, stress_rails to 166 to 196 s and powerup to
+193 to 233 s, and the last clean-clone run of .ci/run (commit f14ed50) took
+34.8 minutes of wall time, with every configuration at SIGNOFF PASS except
+rietrackhold at SIGNOFF OPEN, whose misses stand in signoff/pending. The tone
+bench, at reltol 1e-4, takes 571 to 756 s a corner and now sets the time.
 
 ## Tools
 
