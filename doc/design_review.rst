@@ -446,7 +446,7 @@ extracted flat).
        benches/post/stress.py writes from the cells and a test compares;
        the stress_rails and powerup benches judge the rails and the ramp.
      - README, CI paragraph: 28 minutes before, 41.6 minutes with the two
-       new benches at steps of 20 ps, 34.8 minutes at 50 ps (stress bench
+       new benches at steps of 20 ps, 33.7 and 34.8 minutes at 50 ps (stress bench
        126 to 141 s a corner); the tone bench, 571 to 756 s a corner at
        reltol 1e-4, now sets the time.
    * - J7

@@ -143,8 +143,8 @@ powerup (6.55 us), and with steps of at most 20 ps the clean clone took
 41.6 minutes (stress 392 to 400 s a corner). At most 50 ps, which moved the
 stress figures by 1.8 mV or less at ff_cold and ss_cold, brought the stress
 bench to 126 to 141 s a corner, stress_rails to 166 to 196 s and powerup to
-193 to 233 s, and the last clean-clone run of .ci/run (commit f14ed50) took
-34.8 minutes of wall time, with every configuration at SIGNOFF PASS except
+193 to 233 s, and the last clean-clone run of .ci/run (commit 76e0d0d) took
+33.7 minutes of wall time (34.8 minutes at commit f14ed50), with every configuration at SIGNOFF PASS except
 rietrackhold at SIGNOFF OPEN, whose misses stand in signoff/pending. The tone
 bench, at reltol 1e-4, takes 571 to 756 s a corner and now sets the time.
 
