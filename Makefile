@@ -1,7 +1,7 @@
 CONFIG := signoff/rietrackhold.toml
 CORNER ?= tt
 BENCHES := tone step loop_hold loop_track offset noise power function startup stress supply
-REVIEW := noise track_step stress junction cnm fold_edge crossings coupling mismatch tradeoff wiring r3 pz shield mim supply
+REVIEW := noise track_step stress junction switch_timing cnm fold_edge crossings coupling mismatch tradeoff wiring r3 pz shield mim supply
 SIM = build/signoff/rietrackhold.sim
 LEAVES := bootstrap_switch sampling_network input_stage output_stage bias_network
 PYTHON_EXE ?= python3

@@ -10,8 +10,8 @@ vjoin amp_out out 0
 * input switch tracks both ends.
 vsig sig 0 pwl(0 0.4 0.6u 0.4 0.61u 1.4 1.1u 1.4 1.11u 0.4)
 
-* steps of at most 50 ps: against 20 ps the stress bench's figures moved by 1.8 mV or less at
-* ff_cold and ss_cold, in a quarter of the time
+* steps of at most 50 ps: against 20 ps the figures moved by 1.9 mV or less at ff_cold and ss_cold
+* (runs/switch_timing.md), in about a third of the time
 .control
 tran 20p 1.55u 0 50p
 set filetype = binary

@@ -10,8 +10,8 @@ vjoin amp_out out 0
 * and the reset switch closes onto a held output at each rail.
 vsig sig 0 pwl(0 0.4 0.6u 0.4 0.61u 0 1.1u 0 1.11u {vdd} 1.6u {vdd} 1.61u 0.4)
 
-* steps of at most 50 ps: against 20 ps the stress bench's figures moved by 1.8 mV or less at
-* ff_cold and ss_cold, in a quarter of the time
+* steps of at most 50 ps, as in the stress bench, whose figures moved by 1.9 mV or less against
+* 20 ps (runs/switch_timing.md); this deck was not compared at 20 ps
 .control
 tran 20p 2.05u 0 50p
 set filetype = binary

@@ -146,9 +146,9 @@ edge, where the reset switch opens and fixes the charge on x. The reset switch
 is set closed by a latch at the fall of hold, while the flip switch, driven by
 hold through two more gates, still holds the capacitor bottom at out, so that
 x, out and the bottom are joined before the bottom floats; the input switch
-then closes at the rise of track. Over the four corners (stress bench, leaves
-extracted, a switch counted closed while its gate is 0.5 V above the lower
-of its two terminals):
+then closes at the rise of track. Over the four corners (switch timing run, runs/switch_timing.md, stress
+bench with the leaves extracted, a switch counted closed while its gate is
+0.5 V above the lower of its two terminals):
 
 =====================================  ===============
 Event                                  Delay
@@ -294,8 +294,9 @@ Chip-level wiring must keep to these rules:
 - Metal 5 crossings of the output stage and the bias network were not
   simulated.
 
-The plate holds about 105 fF from x to vss (wiring run, extracted), which the
-rows of the whole extracted track-and-hold include.
+The plate holds about 105 fF from x to vss (wiring run, extracted, recorded
+before the reset switch was last redrawn), which the rows of the whole
+extracted track-and-hold include.
 
 Results
 -------

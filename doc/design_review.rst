@@ -44,7 +44,8 @@ extracted flat).
        Its injection is signal independent.
      - function row (extracted leaves): 1.36 to 2.02 mV over the corners
        (limit 5 mV). offset row: 0.013 mV sigma over 30 samples. loop_track
-       prints the reset switch at 154 to 589 ohm. The crossings
+       prints the reset switch at 158 to 735 ohm
+       (sign-off run, leaves extracted). The crossings
        (runs/crossings.md) and the 30 mismatch seeds at ss_hot and ff_cold
        (runs/mismatch.md) were recorded with the earlier 2.5/0.15 um reset
        switch: function error under 1.3 mV and a spread of at most
@@ -273,10 +274,10 @@ extracted flat).
        the step bench prints the settling time to 0.5 mV and the slew rate in
        both directions. The tail of the step came from pcas and ncas kicked
        by the cascode gates, and their decoupling grew to 4 pF each.
-     - step bench (extracted leaves): settling to 0.5 mV in 147.3 and
-       128.6 ns at ss_hot, 125.9 and 131.0 ns at ss_cold; slew 5.35 and
-       5.63 V/us at ss_hot. With the whole track-and-hold extracted the step
-       up takes 152.4 ns at ss_hot, because the metal 5 shield of W7 loads x.
+     - step bench (extracted leaves, sign-off run): settling to 0.5 mV in
+       147.1 and 131.5 ns at ss_hot, 126.4 and 131.5 ns at ss_cold; slew 5.34
+       and 5.63 V/us at ss_hot. With the whole track-and-hold extracted the
+       step up takes 151.9 ns at ss_hot, because the metal 5 shield of W7 loads x.
        10 V/us was not reached in three recorded attempts (runs/tradeoff.md,
        schematic), each of which cost noise or margin; listed as review-slew.
    * - W1
@@ -447,8 +448,9 @@ extracted flat).
        the stress_rails and powerup benches judge the rails and the ramp.
      - README, CI paragraph: 28 minutes before, 41.6 minutes with the two
        new benches at steps of 20 ps, 33.7 and 34.8 minutes at 50 ps (stress bench
-       126 to 141 s a corner); the tone bench, 571 to 756 s a corner at
-       reltol 1e-4, now sets the time.
+       126 to 141 s a corner; runs/switch_timing.md compares the two steps); the tone bench, 511 to 756 s a corner at
+       reltol 1e-4, now sets the time. On two cores CI would run well over an
+       hour (review-ci-time in signoff/pending).
    * - J7
      - medium
      - With an input below 0.4 V the reset switch closed onto the held output

@@ -558,6 +558,10 @@ signoff/pending). Two faults followed:
   opening and the input switch closing at ss_cold with the leaves extracted,
   because the wiring of the long channel slows the small logic, which was
   widened.
+- A thick pfet beside the reset switch, on while reset_b is low, was tried so
+  that x joins a held output at vdd before the flip switch opens. The rails'
+  thin-oxide figure rose from 2.250 to 2.776 V (runs/junction.md, schematic,
+  ff_cold), and it was not kept.
 
 Bootstrap switch junctions
 --------------------------
@@ -607,3 +611,22 @@ reset_charge half on, and the reset boost capacitor's top sat 0.62 V under
 its vdd source after the ramp (powerup bench, leaves extracted, judged from
 4.9 us). The charge device is 3 um long: idle rises at about 4.4 us at ss_cold
 and every junction is within 0.271 V after the ramp (runs/junction.md).
+
+Model agreement at tt
+---------------------
+
+With the reset switch closing at the fall of hold the transistors' held tone
+at tt fell to -107.7 dBc of third and -112.5 dBc of second harmonic (tone
+bench, leaves extracted), while the model, whose tracking terms are fitted on
+one tone at one amplitude, keeps -100.6 dBc of second harmonic: 7.0 dB apart
+against the 3 dB of model_agreement (model_check, sign-off run). Before, at
+-86 dBc, it lay within 2 dB. The fix is the identification of those terms (W4
+of the design review); until then the row stands in signoff/pending.
+
+A settling error printed as not measured
+----------------------------------------
+
+With the bleed at 3 um the step's error at 180 ns at ss_hot is 0.014 mV, and
+``signoff sim`` at that corner alone read it as a figure without its unit's
+prefix and stopped the step plot. The step bench of both sign-off
+configurations now lists its errors as printed in mV.

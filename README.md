@@ -139,14 +139,18 @@ equations and the runs that fit it at each corner. Before the stress benches wer
 clean clone's .ci/run took 28 minutes on 8 cores, the stress bench about
 390 s a corner. The stress bench now runs 1.55 us and saves only the nets
 that its figures read, but two benches joined it, stress_rails (2.05 us) and
-powerup (6.55 us), and with steps of at most 20 ps the clean clone took
-41.6 minutes (stress 392 to 400 s a corner). At most 50 ps, which moved the
-stress figures by 1.8 mV or less at ff_cold and ss_cold, brought the stress
-bench to 126 to 141 s a corner, stress_rails to 166 to 196 s and powerup to
-193 to 233 s, and the last clean-clone run of .ci/run (commit 76e0d0d) took
-33.7 minutes of wall time (34.8 minutes at commit f14ed50), with every configuration at SIGNOFF PASS except
-rietrackhold at SIGNOFF OPEN, whose misses stand in signoff/pending. The tone
-bench, at reltol 1e-4, takes 571 to 756 s a corner and now sets the time.
+powerup (6.55 us), and with steps of at most 20 ps the clean clone took 41.6
+minutes (stress 392 to 400 s a corner). A step limit of 50 ps, which moved the
+stress figures by 1.9 mV or less at ff_cold and ss_cold
+(runs/switch_timing.md), brought the stress bench to 126 to 141 s a corner,
+stress_rails to 166 to 196 s and powerup to 193 to 233 s. The last clean-clone
+run of .ci/run (commit 76e0d0d) took 33.7 minutes of wall time on 8 cores
+(34.8 minutes at commit f14ed50), with every configuration at SIGNOFF PASS
+except rietrackhold at SIGNOFF OPEN, whose misses stand in signoff/pending.
+That is over the 30 minute aim. Its simulations add up to about 206 minutes,
+so on a machine with two cores CI would take well over an hour; this stands as
+review-ci-time in signoff/pending. The tone bench, at reltol 1e-4, takes 511
+to 756 s a corner over the two runs and now sets the time.
 
 ## Tools
 
