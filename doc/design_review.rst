@@ -447,7 +447,7 @@ extracted flat).
        benches/post/stress.py writes from the cells and a test compares;
        the stress_rails and powerup benches judge the rails and the ramp.
      - README, CI paragraph: 28 minutes before, 41.6 minutes with the two
-       new benches at steps of 20 ps, 33.7 and 34.8 minutes at 50 ps (stress bench
+       new benches at steps of 20 ps, 33.7 to 35.2 minutes at 50 ps (stress bench
        126 to 141 s a corner; runs/switch_timing.md compares the two steps); the tone bench, 511 to 756 s a corner at
        reltol 1e-4, now sets the time. On two cores CI would run well over an
        hour (review-ci-time in signoff/pending).

@@ -114,7 +114,7 @@ leaves and described in doc/datasheet.rst, the IP's reference manual. What is
 open stands in signoff/pending, which CI prints.
 
 The picture below is drawn by `make main` from the tone bench at tt with every leaf
-extracted (signoff/rietrackhold.toml).
+extracted (signoff/rietrackhold.toml): SFDR 107.7 dB.
 
 ![held output and spectrum at tt](doc/tone_tt.png)
 
@@ -144,8 +144,8 @@ minutes (stress 392 to 400 s a corner). A step limit of 50 ps, which moved the
 stress figures by 1.9 mV or less at ff_cold and ss_cold
 (runs/switch_timing.md), brought the stress bench to 126 to 141 s a corner,
 stress_rails to 166 to 196 s and powerup to 193 to 233 s. The last clean-clone
-run of .ci/run (commit 76e0d0d) took 33.7 minutes of wall time on 8 cores
-(34.8 minutes at commit f14ed50), with every configuration at SIGNOFF PASS
+run of .ci/run (commit 25f941a) took 35.2 minutes of wall time on 8 cores
+(33.7 and 34.8 minutes at commits 76e0d0d and f14ed50), with every configuration at SIGNOFF PASS
 except rietrackhold at SIGNOFF OPEN, whose misses stand in signoff/pending.
 That is over the 30 minute aim. Its simulations add up to about 206 minutes,
 so on a machine with two cores CI would take well over an hour; this stands as
